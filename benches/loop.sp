@@ -1,0 +1,95 @@
+Pewtick loop bench
+
+* ----------------------------------------------------------------------
+* loop.sp    TIA and servo loop gain by Tian probes
+* ----------------------------------------------------------------------
+
+.include cells/pewtick.spice
+.include benches/channel.inc
+
+* channel with both loops opened by probes
+xchan  in iref thr0 thr1 thr2 thr3 out tia_out fb s2 s2_servo vdd vss  pewtick_core
+
+* probes
+* Each probe is a zero-volt source in series with the loop and a
+* zero-ampere source into its far side; the two runs of each loop
+* excite one of them at a time.
+.param vtia = 0  itia = 0  vservo = 0  iservo = 0  isignal = 0
+vprobe_tia    tia_out   fb        dc 0  ac {vtia}
+iprobe_tia    vss       fb        dc 0  ac {itia}
+vprobe_servo  s2        s2_servo  dc 0  ac {vservo}
+iprobe_servo  vss       s2_servo  dc 0  ac {iservo}
+
+isensor  vss  in  dc 0  ac {isignal}
+
+.control
+* TIA loop
+* Probe between the amplifier output and fb, the driven end of Rf.
+alterparam vtia = 1
+reset
+ac dec 40 10k 20g
+set voltage_plot = $curplot
+alterparam vtia = 0
+alterparam itia = 1
+reset
+ac dec 40 10k 20g
+set current_plot = $curplot
+alterparam itia = 0
+let av = {$voltage_plot}.v(fb)
+let bi = {$current_plot}.i(vprobe_tia)
+let tv = -(av+1)/av
+let ti = -bi/(bi+1)
+let ratio = (tv*ti-1)/(tv+ti+2)
+let magnitude = db(ratio)
+let phase = 180*cph(ratio)/pi
+meas ac tia_fc when magnitude=0 fall=1
+meas ac tia_phase find phase when magnitude=0 fall=1
+let tia_pm_deg = 180 + tia_phase
+let tia_fc_mhz = tia_fc*1e-6
+let tia_dc_db = magnitude[0]
+echo "tia_loop_db = $&tia_dc_db"
+echo "tia_fc_mhz = $&tia_fc_mhz"
+echo "tia_pm_deg = $&tia_pm_deg"
+destroy all
+
+* closed-loop transimpedance
+alterparam isignal = 1
+reset
+ac dec 40 10k 20g
+let zt_db = db(v(tia_out))
+let zt_peak = vecmax(zt_db)
+let zt_corner = zt_peak - 3
+meas ac tia_bw when zt_db=zt_corner fall=last
+let tia_bw_mhz = tia_bw*1e-6
+let zt_kohm = 10^(zt_peak/20)*1e-3
+echo "tia_zt_kohm = $&zt_kohm"
+echo "tia_bw_mhz = $&tia_bw_mhz"
+alterparam isignal = 0
+destroy all
+
+* servo loop
+alterparam vservo = 1
+reset
+ac dec 40 10 1g
+set voltage_plot = $curplot
+alterparam vservo = 0
+alterparam iservo = 1
+reset
+ac dec 40 10 1g
+set current_plot = $curplot
+let av = {$voltage_plot}.v(s2_servo)
+let bi = {$current_plot}.i(vprobe_servo)
+let tv = -(av+1)/av
+let ti = -bi/(bi+1)
+let ratio = (tv*ti-1)/(tv+ti+2)
+let magnitude = db(ratio)
+let phase = 180*cph(ratio)/pi
+meas ac servo_fc when magnitude=0 fall=1
+meas ac servo_phase find phase when magnitude=0 fall=1
+let servo_pm_deg = 180 + servo_phase
+let servo_fc_khz = servo_fc*1e-3
+echo "servo_fc_khz = $&servo_fc_khz"
+echo "servo_pm_deg = $&servo_pm_deg"
+.endc
+
+.end
