@@ -12,7 +12,7 @@ repeat $steps
   set midpoint = "$&mid"
   alterparam qin = $midpoint
   reset
-  tran 10p 30n
+  tran 20p 30n
   let half = v(vdd)[0]/2
   let outmax = vecmax(v(out))
   if outmax gt half

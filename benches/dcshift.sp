@@ -19,7 +19,7 @@ set steps = 10
 
 * code 5
 set qlow  = 0.2
-set qhigh = 3.2
+set qhigh = 4.2
 alterparam code = 5
 alterparam idc = 0
 .include benches/bisect.inc
@@ -28,9 +28,20 @@ alterparam idc = 1u
 .include benches/bisect.inc
 set q5dc = $qth
 
+if ($q5 lt 0) or ($q5dc lt 0)
+  echo "dcshift: no firing charge at code 5 between $qlow and $qhigh fC: $q5 $q5dc"
+else
+  let shift = abs($q5dc - $q5)
+  echo "qth_fc = $q5"
+  echo "qth_dc_fc = $q5dc"
+  echo "shift_fc = $&shift"
+end
+
 * code 15
+* Printed beside the row's figure and judged by no row, so a failed
+* bracket here leaves the code 5 figures standing.
 set qlow  = 1.0
-set qhigh = 7.0
+set qhigh = 13.0
 alterparam code = 15
 alterparam idc = 0
 .include benches/bisect.inc
@@ -39,16 +50,12 @@ alterparam idc = 1u
 .include benches/bisect.inc
 set q15dc = $qth
 
-if ($q5 lt 0) or ($q5dc lt 0) or ($q15 lt 0) or ($q15dc lt 0)
-  echo "dcshift: a bisection found no firing charge: $q5 $q5dc $q15 $q15dc"
+if ($q15 lt 0) or ($q15dc lt 0)
+  echo "dcshift: no firing charge at code 15 between $qlow and $qhigh fC: $q15 $q15dc"
 else
-  let shift   = abs($q5dc - $q5)
   let shift15 = abs($q15dc - $q15)
-  echo "qth_fc = $q5"
-  echo "qth_dc_fc = $q5dc"
   echo "qth15_fc = $q15"
   echo "qth15_dc_fc = $q15dc"
-  echo "shift_fc = $&shift"
   echo "shift15_fc = $&shift15"
 end
 .endc

@@ -19,7 +19,7 @@ isensor  vss  in  pwl(0 0
 
 .control
 save v(out) v(vdd) v(thr0_drive) v(thr1_drive) v(thr2_drive) v(thr3_drive)
-tran 20p 820n
+tran 100p 820n
 linearize v(out) v(vdd) v(thr0_drive) v(thr1_drive) v(thr2_drive) v(thr3_drive)
 
 * event count per window
@@ -29,7 +29,7 @@ let points  = length(high)
 let later   = high[1,points-1]
 let earlier = high[0,points-2]
 let rising  = later gt earlier
-let step    = 20e-12
+let step    = 100e-12
 
 * expected events
 * A pulse must fire where its charge exceeds the code's nominal

@@ -44,7 +44,8 @@ let magnitude = db(ratio)
 let phase = 180*cph(ratio)/pi
 meas ac tia_fc when magnitude=0 fall=1
 meas ac tia_phase find phase when magnitude=0 fall=1
-let tia_pm_deg = 180 + tia_phase
+* phase margin, wrapped into -180 to 180 degrees
+let tia_pm_deg = 180 + tia_phase - 360*floor((180 + tia_phase + 180)/360)
 let tia_fc_mhz = tia_fc*1e-6
 let tia_dc_db = magnitude[0]
 echo "tia_loop_db = $&tia_dc_db"
@@ -86,7 +87,7 @@ let magnitude = db(ratio)
 let phase = 180*cph(ratio)/pi
 meas ac servo_fc when magnitude=0 fall=1
 meas ac servo_phase find phase when magnitude=0 fall=1
-let servo_pm_deg = 180 + servo_phase
+let servo_pm_deg = 180 + servo_phase - 360*floor((180 + servo_phase + 180)/360)
 let servo_fc_khz = servo_fc*1e-3
 echo "servo_fc_khz = $&servo_fc_khz"
 echo "servo_pm_deg = $&servo_pm_deg"

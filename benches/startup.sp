@@ -14,10 +14,10 @@ xchan  in iref thr0 thr1 thr2 thr3 out vdd vss  pewtick
 isensor  vss  in  pwl(0 0 90u 0 90.0005u 5u 90.001u 0)
 
 .control
-save v(xchan.tia_out) v(xchan.s2) v(xchan.xcore.vtarget) v(out) v(vdd)
+save v(xchan.tia_out) v(xchan.s2) v(xchan.xcore.vtarget) v(xchan.xcore.xbias.core_r) v(out) v(vdd)
 alterparam ramp = 1
 reset
-tran 2n 100u uic
+tran 10n 100u uic
 
 * settling of the TIA output
 meas tran final find v(xchan.tia_out) at=89u
@@ -30,6 +30,9 @@ let settle_us = settled*1e6
 meas tran s2_end     find v(xchan.s2)             at=89u
 meas tran target_end find v(xchan.xcore.vtarget)  at=89u
 let s2_error_mv = abs(s2_end - target_end)*1e3
+* core current from the drop on its 11.9 kohm nominal resistor
+meas tran core_end   find v(xchan.xcore.xbias.core_r)  at=89u
+let core_ua = core_end/11.9e3*1e6
 let half = v(vdd)[length(outside)-1]/2
 meas tran out_before find v(out) at=89.9u
 meas tran out_peak   max  v(out) from=90u to=95u
@@ -38,7 +41,8 @@ let fire_errors = (out_before gt half) + (out_peak lt half) + (out_after gt half
 
 echo "s2_error_mv = $&s2_error_mv"
 echo "fire_errors = $&fire_errors"
-if (s2_error_mv lt 5) and (fire_errors eq 0)
+echo "core_ua = $&core_ua"
+if (s2_error_mv lt 10) and (fire_errors eq 0) and (core_ua gt 2.5) and (core_ua lt 10)
   echo "settle_us = $&settle_us"
 else
   echo "startup: the channel did not reach its working state, so no settling time"

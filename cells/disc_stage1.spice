@@ -1,0 +1,62 @@
+* ----------------------------------------------------------------------
+* disc_stage1.spice    Cascoded first discriminator stage with rppd loads
+* ----------------------------------------------------------------------
+
+.subckt disc_stage1 inp inn outp outn ib vdd vss
+
+* ----------------------------------------------------------------------
+* Tail mirror
+* ----------------------------------------------------------------------
+* The mirror runs in weak inversion, where drain-induced barrier lowering
+* moves the copied current by several percent per 0.1 V of tail voltage.
+* Keep the channel at 2 um so the gain holds as the input common mode moves.
+* eight 5 um units at 10 uA, long channel against barrier lowering
+xm_bias    ib      ib      vss     vss  sg13_lv_nmos  w=40u   l=2u    ng=8
+* 16x the bias diode for a 160 uA tail, 5 uA of it into the cascode bias
+xm_tail    tail    ib      vss     vss  sg13_lv_nmos  w=640u  l=2u    ng=128
+
+* ----------------------------------------------------------------------
+* Cascode and bleed bias
+* ----------------------------------------------------------------------
+* half the bias diode for 5 uA
+xm_cbn     cbp     ib      vss     vss  sg13_lv_nmos  w=20u   l=2u    ng=4
+* PMOS reference for the cascode bias and the bleeds
+xm_cbp     cbp     cbp     vdd     vdd  sg13_lv_pmos  w=2u    l=0.5u  ng=1
+* equal copy, 5 uA into the cascode bias stack
+xm_cbc     casc    cbp     vdd     vdd  sg13_lv_pmos  w=2u    l=0.5u  ng=1
+
+* The stack sits on the tail node, so the cascode gate follows the input
+* common mode. Its 5 uA returns through the tail source.
+* cascode current density at 5 uA, so it copies the cascode gate-source voltage
+xm_cdiode  casc    casc    cmid    vss  sg13_lv_nmos  w=2u    l=0.13u ng=1
+* 34 kohm, 0.17 V of pair drain-source voltage at 27 C, rising with T as the pair needs
+xr_cbias   cmid    tail    vss     rppd  w=0.5u  l=65u  b=0
+
+* ----------------------------------------------------------------------
+* Input pair and cascodes
+* ----------------------------------------------------------------------
+* weak inversion at 78 uA, gm/Id near 26 at 27 C
+xm_inp     dn      inp     tail    vss  sg13_lv_nmos  w=160u  l=0.2u  ng=32
+* matched to xm_inp
+xm_inn     dp      inn     tail    vss  sg13_lv_nmos  w=160u  l=0.2u  ng=32
+* short and wide, so its drain keeps headroom above the pair
+xm_casc_n  outn    casc    dn      vss  sg13_lv_nmos  w=32u   l=0.13u ng=8
+* matched to xm_casc_n
+xm_casc_p  outp    casc    dp      vss  sg13_lv_nmos  w=32u   l=0.13u ng=8
+
+* ----------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------
+* The bleeds carry about 40 % of each branch current, so the output common
+* mode keeps the cascodes saturated at 1.08 V and 125 C, where the
+* constant-gm current is highest. The gain stays gm x R.
+* 7.2 kohm for a gain of 10 to 12 with the constant-gm pair
+xr_outn    vdd     outn    vss     rppd  w=1u  l=27u  b=0
+* matched to xr_outn
+xr_outp    vdd     outp    vss     rppd  w=1u  l=27u  b=0
+* 5x the PMOS reference, 30 uA at 27 C, long enough to stay well above R
+xm_bleed_n outn    cbp     vdd     vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2
+* matched to xm_bleed_n
+xm_bleed_p outp    cbp     vdd     vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2
+
+.ends disc_stage1

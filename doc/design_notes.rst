@@ -1,0 +1,124 @@
+Design notes
+============
+
+Each failure met while designing the channel is kept here with its cause
+and its fix. The runs named are block benches (``benches/blocks.toml``) or
+channel benches (``signoff/pewtick.toml``), all on the schematic.
+
+1. TIA
+------
+
+1.1 Gates of the cascode and the load followed the signal
+   The cascode gate and the load mirror gates were held only by their diode
+   impedances of 10 to 17 kohm, so they moved with the output. A0 fell to
+   about 25 at 10 MHz and the closed-loop f0 to 87 MHz in block_tia at tt.
+   Each gate now has a 1.9 pF cap_cmim to its rail.
+
+1.2 Open-loop gain limited by the output resistance
+   The output rests only one input-device Vgs above ground, so the cascode
+   stack has little room and a 0.3 um input device reached a gm/gds of 8 to
+   15. A0 was 28 in block_tia at tt. A 100 um PMOS load, a 0.4 um cascode
+   and an input drain raised to about 0.2 V brought A0 to 40.
+
+1.3 A longer load left saturation
+   A 2 um load at 40 um width went into triode at 1.08 V and A0 fell to 12.
+   The load went back to 1.5 um at 100 um width.
+
+2. Discriminator
+----------------
+
+2.1 Stage 1 gain capped near 7
+   With plain rppd loads the pair's own output conductance limited
+   gm x (R || rds) to 5 to 7.5 over the corners in block_disc, against at
+   least 10. NMOS cascodes above the pair remove it, and also remove the
+   Miller capacitance that a wide pair put on the TIA output.
+
+2.2 Stage 1 cascodes in triode at ss_hot
+   The constant-gm current rises with temperature, and the drop across the
+   loads reached 0.69 V at 1.08 V, so A1 fell to 5.4. PMOS bleeds now carry
+   about 40 % of each branch, and the gain stays gm x R.
+
+2.3 Stage 1 tail mirror lost current at ss_cold
+   The weak-inversion tail mirror sits at 0.12 V against its diode's 0.33 V,
+   and drain-induced barrier lowering cost 25 % of the tail current, so A1
+   was 8.4. The mirror is now 2 um long.
+
+2.4 Stage 2 output did not track the replica
+   PMOS diode loads followed vdd rather than vtrip (-40 to +120 mV from
+   vtrip over the corners), and inverter-shaped diode loads cut the gain to
+   0.3 to 0.5. Stage 2 now has a PMOS mirror load and a self-biased inverter
+   on s2 equal to the output and replica inverters, so s2 sits at vtrip at
+   balance.
+
+2.5 Stage 2 gain spread with a constant-gm tail
+   The self-biased inverters' current moves by about 10x over process and
+   supply while a constant-gm tail does not, so A2 ran from 0.45 to 2. The
+   tail now mirrors the replica inverter, and A2 holds at 1.17 to 1.39.
+
+2.6 Stage 2 compressed at the servo's operating point
+   In weak inversion the pair compressed about 100 mV off balance, where
+   the servo holds it, and A2 was 0.66 there against 1.3 at balance.
+   Narrower devices with more tail current fixed it.
+
+2.7 Mirror diode drop at ff_cold
+   The PMOS mirror diode fell below s2, so the pair saw unequal drain
+   voltages and s2 sat 70 mV below vtrip at balance. A mirror 4x wider
+   brought the error to 5 to 14 mV.
+
+3. Bias
+-------
+
+3.1 PMOS cascode bias without headroom
+   The PMOS cascode bias sat 1.04 V below vdd, which leaves nothing at
+   1.08 V. A wider, shorter diode fixed it.
+
+3.2 A cascode loop that could stay off
+   The iref input cascode and its own bias formed a loop that could hold
+   both off. The bench's ideal iref hid it by driving the pin to 5.5 V. The
+   NMOS cascode bias now comes from the core.
+
+3.3 Start-up device left on
+   The first start-up pull-up was as strong as the detector, so the kick
+   device stayed on and the core ran 15 % high. The pull-up is now a tenth
+   of the detector's strength.
+
+3.4 Output ratio moved with drain voltage
+   Drain-induced barrier lowering at 0.5 um made ib_tia 3.1 to 5.1 times
+   the core current over the corners. The NMOS cascode bias now comes from
+   two short diodes in series that track the core diode, and the ratio
+   holds within 2 %.
+
+4. Ladder
+---------
+
+4.1 Net current into vtrip
+   The sink sits at vtrip, above its diode's drain voltage, and took 0.5 to
+   0.96 uA more than the source gave, which the replica inverter had to
+   absorb. The sink is now 5 % narrower, and the net current is at most
+   123 nA in block_ladder.
+
+5. Servo
+--------
+
+5.1 Output device held the OTA at its limit
+   A wide output device needed so little vc that the OTA output sat at its
+   low limit and the loop never closed. The output device is now long.
+
+5.2 Source range lost to subthreshold leakage
+   At the hot corners the output NMOS still passed 1.5 to 4 uA at the
+   lowest vc, so the net output could not source 2 uA. Its degeneration
+   now returns to a floor near 0.21 x vdd, and the input pair is narrow and
+   long, so that vc can fall lower.
+
+5.3 Offset read as slow start-up
+   The 4.9 mV left at ss_cold after 100 us in block_servo was the OTA's
+   systematic offset, not slow settling. The bench now settles against the
+   loop's own final level and prints the offset apart.
+
+5.4 Kick through the input pair's gate capacitance
+   In the channel's function bench at tt, a 100 fC pulse fired the output
+   twice. The pulse swings s2 by 0.4 V, and the 0.2 pF gate of the long
+   input pair pushed about 80 fC into the OTA, so vc jumped by 15 to
+   20 mV. That moved the servo current by about 1 uA and the TIA output by
+   several mV, which s2 crossed again at 22 ns. An rppd and cap_cmim filter
+   of 100 ns on the servo's s2 input keeps vc within 0.1 mV.

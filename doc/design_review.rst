@@ -1,0 +1,101 @@
+Design review of the channel plan
+=================================
+
+The channel plan was reviewed before design work by reviewers who had no
+part in it and saw only the requirements and the plan. Each fault below was
+shown with a failing case, worked by hand or with a small behavioural model.
+The plan was changed as stated, and no limit was eased. The table is
+introduced by its first column, the identifier that benches and notes use.
+
+.. list-table:: Faults found in the plan
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+   * - DR-1
+     - At -40 and 125 C with constant bias currents, the TIA charge gain and
+       both stage gains move by 25 to 40 %, so code 5 fires near 1.0 fC cold
+       and 1.5 to 1.8 fC hot, at the edge of the threshold window before any
+       mismatch.
+     - high
+     - A constant-gm core on an rppd resistor biases the TIA input device
+       and both stage tails, so that Gq x A1 x A2 is a resistor ratio.
+     - Threshold row at both temperature ends; ``make gain`` prints
+       Gq x A1 x A2 (the recovery bench's s2_mv_per_fc) at tt and -40, 27
+       and 125 C.
+   * - DR-2
+     - Start-up from a discharged integrator is slew-limited, and the
+       lowest servo bandwidth of the first plan settles in 52 to 350 us
+       against 50 us.
+     - high
+     - The OTA slew rate is held to 20 to 50 mV/us and its unity-gain
+       frequency to 100 to 600 kHz at every corner, and the integrator
+       returns to a node near its rest value.
+     - startup row at every corner, 100 us run; recovery row for the kick.
+   * - DR-3
+     - With the 1 ns pulse shorter than the input time constant, the charge
+       gain is 3.8 to 5.8 mV/fC rather than 6 to 8, so every budget in fC
+       was 1.6 times too small.
+     - medium
+     - The TIA is specified by A0, f0, damping and its output load; Gq is
+       taken from the bench pulse and every budget is restated in fC.
+     - jitter bench prints gq_mv_per_fc, loop bench prints tia_pm_deg,
+       tia_fc_mhz and tia_bw_mhz, at every corner.
+   * - DR-4
+     - A replica-matched output inverter with 0.23 mS at its trip point
+       needs overdrive to charge its load within the pulse, so a static
+       threshold of 1.30 fC fires near 1.76 fC.
+     - medium
+     - The output inverter has about 1 mS at its trip point, and the
+       threshold is measured as a firing charge, never as a static level.
+     - threshold and dcshift benches find the firing charge by bisection on
+       the pulse charge.
+   * - DR-5
+     - At code 15 with 1 uA of diode current, a symmetric servo range runs
+       out and s2 stays 70 mV below its target.
+     - medium
+     - The servo output is one-sided, at least 7 uA of sink and 2 uA of
+       source at every corner.
+     - dcshift bench prints shift15_fc, the shift at code 15, beside the
+       row's figure.
+   * - DR-6
+     - The servo output's standing currents make at least 0.7 pA/sqrt(Hz),
+       above the 0.5 pA/sqrt(Hz) of the first plan.
+     - medium
+     - The servo noise budget is 1 pA/sqrt(Hz), counted in the TIA output
+       noise.
+     - jitter bench prints servo_noise_pct, the servo's share of the noise
+       power at s2.
+   * - DR-7
+     - At code 15 in the slow cold corner, the ladder top reaches 0.9 to
+       1.0 V and leaves the source mirror too little headroom.
+     - medium
+     - The ladder's full scale is held to 0.3 V with s2 below 0.85 V, and
+       a current DAC into one rppd is the fallback.
+     - function_code15 row: the pulse train at code 15 at every corner,
+       where 2.5 fC must not fire and 15 fC must.
+   * - SR-1
+     - With rppd 10 % high, the ladder offset rises 10 % while the stage
+       gains, set by gm x R under a constant-gm bias, stay put, and the
+       charge gain falls with gm. Code 5 then moves by more than the 0.09 fC
+       that mismatch and temperature leave, and no row runs the threshold
+       away from tt.
+     - medium
+     - Still open in the circuit. The threshold without mismatch is now
+       held at every corner.
+     - threshold_corners row: the dcshift bench's firing charge at code 5,
+       1.11 to 1.49 fC (the window less the 0.11 fC mismatch budget), at
+       every corner.
+   * - SR-2
+     - A channel whose bias core never starts settles to a dead state, and
+       the start-up row, which only asks that the TIA output stop moving,
+       passes it. A servo with swapped inputs rails and passes as well.
+     - medium
+     - The start-up bench requires s2 to end at its target and a late
+       2.5 fC pulse to fire the output, and prints no settling time
+       otherwise.
+     - startup, startup_target and startup_fires rows at every corner.
