@@ -1,3 +1,5 @@
+Pewtick bias block bench
+
 * ----------------------------------------------------------------------
 * block_bias.sp    Bias cell currents, compliance and start-up
 * ----------------------------------------------------------------------

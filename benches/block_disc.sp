@@ -126,6 +126,11 @@ let s1_bw_mhz = s1_bw/1e6
 echo "a1 = $&a1"
 echo "a2 = $&a2"
 echo "s1_bw_mhz = $&s1_bw_mhz"
+let input_current = -i(vpulse)
+let cin_vec = imag(input_current/v(inp))/(2*pi*frequency)
+meas ac cin find cin_vec at=10meg
+let cin_ff = 1e15*cin
+echo "cin_ff = $&cin_ff"
 
 * output inverter gm from the replica's impedance
 alter vpulse ac = 0

@@ -1,3 +1,5 @@
+Pewtick ladder block bench
+
 * ----------------------------------------------------------------------
 * block_ladder.sp    Ladder offsets, step and vtrip current
 * ----------------------------------------------------------------------

@@ -1,3 +1,5 @@
+Pewtick servo block bench
+
 * ----------------------------------------------------------------------
 * block_servo.sp    Servo loop, range, noise and start-up
 * ----------------------------------------------------------------------
@@ -23,11 +25,13 @@ vtarget  vtarget 0     0.63
 xdut  s2_in vtarget vc iout ib vdd vss  servo
 
 * TIA input held at 0.6 V; the sensed sink current returns as s2 through
-* the gain of the channel, with a 10 MHz pole for its bandwidth.
+* the gain of the channel, with a 10 MHz pole for its bandwidth. s2 is
+* clamped to the supply like the real stage 2, since an unbounded s2 lets
+* the operating point settle in a false state far below vss.
 vinput   input  0      0.6
 vsense   input  iout   0
 hchannel s2_raw 0      vsense {rloop}
-vbase    s2_base s2_raw 0.27
+bbase    s2_base 0     v = min(max(v(s2_raw) + 0.27, 0), {vdd})
 rpole    s2_base s2    1k
 cpole    s2     0      16p
 vprobe   s2_in  s2     dc 0 ac 1
@@ -78,7 +82,7 @@ xramp    s2_ramp   target_ramp vc_ramp iout_ramp ib_ramp vdd_ramp vss  servo
 vin_ramp   in_ramp  0      pwl(0 0 1u 0.6)
 vsense_ramp in_ramp iout_ramp 0
 hramp      ramp_raw 0      vsense_ramp {rloop}
-vbase_ramp ramp_base ramp_raw 0.27
+bbase_ramp ramp_base 0     v = min(max(v(ramp_raw) + 0.27, 0), v(vdd_ramp))
 rpole_ramp ramp_base s2_ramp 1k
 cpole_ramp s2_ramp 0 16p
 
@@ -109,6 +113,15 @@ echo "offset_mv = $&offset_mv"
 echo "skew_mv = $&skew_mv"
 
 * ----------------------------------------------------------------------
+* Offset over the ladder codes
+* ----------------------------------------------------------------------
+
+dc vtarget 0.5 0.9 0.01
+let skew_span     = abs(v(s2) - v(vtarget))
+let offset_max_mv = vecmax(skew_span)*1e3
+echo "offset_max_mv = $&offset_max_mv"
+
+* ----------------------------------------------------------------------
 * Sign over the range of vc
 * ----------------------------------------------------------------------
 
@@ -137,7 +150,7 @@ echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
 
 noise v(inoise) vnoise_in dec 10 10k 10Meg
-setplot noise1
+setplot previous
 let noise_pa_rthz = onoise_spectrum[20]*1e12
 echo "noise_pa_rthz = $&noise_pa_rthz"
 

@@ -1,10 +1,12 @@
+Pewtick tia block bench
+
 * ----------------------------------------------------------------------
 * block_tia.sp    Block testbench of the transimpedance amplifier
 * ----------------------------------------------------------------------
 
 * extra sink on ib, for runs at a scaled bias current
 .param ib_extra = 0
-* DC current that the servo pulls out of the input
+* DC current pulled out of the input besides the servo's
 .param i_servo  = 0
 
 * ----------------------------------------------------------------------
@@ -17,24 +19,35 @@ iextra   ib       vss      {ib_extra}
 
 xbias    iref  ib  ib_s1  ib_s2  ib_srv  ibn_lad  ibp_lad  vdd  vss  bias
 
-* stage and servo bias diodes
-xload_s1   ib_s1    ib_s1    vss  vss  sg13_lv_nmos w=10u l=1u ng=2
+* stage 2 and ladder bias diodes
 xload_s2   ib_s2    ib_s2    vss  vss  sg13_lv_nmos w=10u l=1u ng=2
-xload_srv  ib_srv   ib_srv   vss  vss  sg13_lv_nmos w=5u  l=1u ng=2
-* ladder bias diodes
 xload_ln   ibn_lad  ibn_lad  vss  vss  sg13_lv_nmos w=5u  l=1u ng=2
 xload_lp   ibp_lad  ibp_lad  vdd  vdd  sg13_lv_pmos w=32u l=4u ng=8
 
 * ----------------------------------------------------------------------
-* Amplifier and loads
+* Amplifier and its loads
 * ----------------------------------------------------------------------
 * supply current of the amplifier alone
 vcell    vdd      vdd_tia  0
 xdut     in       out      fb       vref_bl  ib  vdd_tia  vss  tia
 
 csensor  in       vss      3.5p
-cout     out      vss      0.1p
-cref     vref_bl  vss      20f
+
+* stage 1 on the output and the baseline
+xs1      out      vref_bl  s1p      s1n      ib_s1  vdd  vss  disc_stage1
+
+* The servo's inputs are held level, so its integrator settles where its
+* own mirror balances and its output current is what the channel sees at rest.
+vs2      s2       vss      0.65
+vtarget  vtarget  vss      0.65
+vservo   in       in_servo 0
+xsrv     s2       vtarget  vc       in_servo ib_srv  vdd  vss  servo
+
+* wire loads as on the channel top
+cw_in    in       vss      20f
+cw_out   out      vss      10f
+cw_fb    fb       vss      5f
+cw_ref   vref_bl  vss      10f
 
 * Tian probe at the driven end of the feedback resistor. Both sources
 * stay at zero outside the loop-gain runs.
@@ -45,10 +58,7 @@ iprobe   vss      out      dc 0  ac 0
 isensor  vss      in       dc 0  ac 0  pwl(0 0  10n 0  10.5n 30u  11n 0
 +                                      200n 0  200.5n 200u  201n 0)
 
-* Servo output noise of 1 pA/sqrt(Hz) at 27 C, taken from the thermal
-* noise of a 1 kOhm resistor so that it appears in .noise alone.
-rservo   nservo   vss      1k
-gservo   in       vss      nservo  vss  2.457e-4
+* extra DC current out of the input, for the level check
 iservo   in       vss      {i_servo}
 
 .options method=gear reltol=1e-4
@@ -60,7 +70,8 @@ tran 20p 230n
 meas tran out_rest   avg v(out)     from=150n to=199n
 meas tran in_v       avg v(in)      from=150n to=199n
 meas tran vref_bl_v  avg v(vref_bl) from=150n to=199n
-meas tran supply     avg i(vcell)     from=150n to=199n
+meas tran supply     avg i(vcell)    from=150n to=199n
+meas tran servo      avg i(vservo)   from=150n to=199n
 meas tran out_before avg v(out)     from=5n   to=10n
 meas tran out_min    min v(out)     from=10n  to=60n
 meas tran out_late   find v(out)    at=220n
@@ -68,12 +79,14 @@ let out_v          = out_rest
 let gq_mv_per_fc   = 1e3*(out_before - out_min)/15
 let supply_ma      = 1e3*supply
 let recovery_mv    = 1e3*abs(out_late - out_rest)
+let servo_ua       = 1e6*servo
 echo "out_v = $&out_v"
 echo "in_v = $&in_v"
 echo "vref_bl_v = $&vref_bl_v"
 echo "supply_ma = $&supply_ma"
 echo "gq_mv_per_fc = $&gq_mv_per_fc"
 echo "recovery_mv = $&recovery_mv"
+echo "servo_ua = $&servo_ua"
 
 * Closed-loop transimpedance
 * a0 is |v(out)/v(in)| with the loop closed, which is the gain from the

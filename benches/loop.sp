@@ -57,12 +57,14 @@ destroy all
 alterparam isignal = 1
 reset
 ac dec 40 10k 20g
+* The servo takes the response away below about 1 MHz, so the band is
+* judged from the level at 20 MHz.
 let zt_db = db(v(tia_out))
-let zt_peak = vecmax(zt_db)
-let zt_corner = zt_peak - 3
+meas ac zt_mid find zt_db at=20e6
+let zt_corner = zt_mid - 3
 meas ac tia_bw when zt_db=zt_corner fall=last
 let tia_bw_mhz = tia_bw*1e-6
-let zt_kohm = 10^(zt_peak/20)*1e-3
+let zt_kohm = 10^(zt_mid/20)*1e-3
 echo "tia_zt_kohm = $&zt_kohm"
 echo "tia_bw_mhz = $&tia_bw_mhz"
 alterparam isignal = 0

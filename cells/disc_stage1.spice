@@ -9,9 +9,12 @@
 * ----------------------------------------------------------------------
 * The mirror runs in weak inversion, where drain-induced barrier lowering
 * moves the copied current by several percent per 0.1 V of tail voltage.
-* Keep the channel at 2 um so the gain holds as the input common mode moves.
+* A replica pair device holds the reference drain at the tail voltage, so
+* the pair current stays a fixed multiple of ib over temperature.
 * eight 5 um units at 10 uA, long channel against barrier lowering
-xm_bias    ib      ib      vss     vss  sg13_lv_nmos  w=40u   l=2u    ng=8
+xm_bias    refd    ib      vss     vss  sg13_lv_nmos  w=40u   l=2u    ng=8
+* pair current density at 10 uA, so refd sits at the tail voltage
+xm_refpair ib      inn     refd    vss  sg13_lv_nmos  w=20u   l=0.2u  ng=4
 * 16x the bias diode for a 160 uA tail, 5 uA of it into the cascode bias
 xm_tail    tail    ib      vss     vss  sg13_lv_nmos  w=640u  l=2u    ng=128
 

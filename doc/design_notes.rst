@@ -24,6 +24,42 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    A 2 um load at 40 um width went into triode at 1.08 V and A0 fell to 12.
    The load went back to 1.5 um at 100 um width.
 
+1.4 Open-loop gain collapsed at the hot corners
+   The first input device, 60 um by 0.3 um, ran in strong inversion and
+   needed 0.23 to 0.27 V of drain headroom when hot, while the output rests
+   one Vgs above ground. A0 fell to 15 at ss_hot and 12 at ff_hot in
+   block_tia. The input device is now 96 um by 0.15 um, whose higher
+   threshold keeps Vgs near 0.48 V at ss_hot, and a mirrored 10 uA sink
+   from the input raises the output rest level by about 0.1 V through Rf.
+
+1.5 Tracking cascode bias with a second state
+   A cascode bias from a copy of the input device under a diode copy of the
+   cascode found a second operating point with the input device in triode.
+   It was dropped for a resistor bias with a density-matched diode.
+
+1.6 Replica offset from narrow devices
+   A replica level-shift sink at 1/8 width put vref_bl 3 to 15 mV off the
+   output. The sinks are now built from identical 0.5 um by 4 um fingers in
+   16:8:1, and vref_bl tracks within 0.9 mV.
+
+1.7 Phase margin with the real stage 1
+   Stage 1 presents 0.22 to 0.26 pF at 50 to 150 MHz, so the TIA output
+   carried about 0.34 pF and the loop margin was 46 deg at ff_cold in the
+   channel's loop bench. A series 13 kohm and 1 pF network from the output
+   to ground lowers the output resistance above about 12 MHz only, and the
+   margin rose to 57 deg.
+
+1.8 Reference and bias noise on the comparison
+   In the channel's jitter bench at tt the noise at s2 was 13 mV rms and
+   the jitter 42 to 50 ps. The largest sources were the replica's own
+   resistor and sink (8.6 mV together) and the bias cell's core (5.2 mV).
+   The replica has almost no capacitance at its gate, so it amplified its
+   own noise over the whole signal band into vref_bl, and the bias noise
+   reached the output through the load mirror. vref_bl now sits behind an
+   RC of 135 ns and the load gates behind one of 95 ns, since both only
+   have to follow temperature and the servo removes what is left below
+   200 kHz. The noise at s2 fell to 9.3 mV and the jitter to 29.7 ps at tt.
+
 2. Discriminator
 ----------------
 
@@ -64,6 +100,28 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    The PMOS mirror diode fell below s2, so the pair saw unequal drain
    voltages and s2 sat 70 mV below vtrip at balance. A mirror 4x wider
    brought the error to 5 to 14 mV.
+
+2.8 Code 15 out of reach at ss_cold
+   At 1.08 V and -40 C the load inverter needs about 0.25 mA at
+   vtrip + 0.33 V, while a symmetric pair can source only its 70 uA tail, so
+   s2 reached only vtrip + 186 mV and the servo railed at code 15. The pair
+   and mirror are now split 1:3, which gives three times the upward current
+   at about the same gain, and s2 reaches vtrip + 359 mV there.
+
+2.9 Inverter mismatch
+   With 1.2 um2 inverters the output inverter's trip point against vtrip
+   had a sigma of 3.6 mV in ten mismatch samples at tt. The three matched
+   inverters now have about 11 um2 of gate each, and the sigma is 1.8 mV,
+   at the cost of about 0.3 ns more delay near threshold.
+
+2.10 Stage 1 gain low when cold
+   A1 was 10.1 at -40 C against 11.1 at 27 C in block_disc at tt. The tail
+   mirror's reference diode sits at 0.18 to 0.27 V in deep weak inversion
+   while the tail node moves from 0.17 to 0.27 V with temperature, so
+   drain-induced barrier lowering tilted the copied current by -9 % cold and
+   +3 % hot. A device at the pair's current density, gated from inn, now
+   sits in series with the reference diode and holds its drain at the tail
+   voltage. A1 is 11.1, 11.5 and 11.4 at -40, 27 and 125 C.
 
 3. Bias
 -------
@@ -122,3 +180,32 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    20 mV. That moved the servo current by about 1 uA and the TIA output by
    several mV, which s2 crossed again at 22 ns. An rppd and cap_cmim filter
    of 100 ns on the servo's s2 input keeps vc within 0.1 mV.
+
+5.5 Systematic offset of the five-transistor OTA
+   The OTA's gain is only about 40 with its long pair at 0.1 uA, and its
+   output rests at a different voltage from the mirror diode, so s2 sat
+   12 mV from vtarget at ff_hot after start-up. A two-stage integrator
+   removed the offset but is not the five-transistor OTA that the servo must
+   be, so it was set aside. The gap between vc's rest level and the mirror
+   diode was the cause, not the gain: the NMOS sink rested vc at 0.64 to
+   0.74 V while the diode ran from 0.52 to 0.94 V over the corners. The
+   output is now a PMOS source at the mirror load's current density against
+   a fixed degenerated NMOS sink, so vc rests near the diode voltage, and s2
+   ends within 2 to 4 mV of vtarget.
+
+5.6 Servo loop faster in the channel than in its block bench
+   The block bench closed the loop through 120 kohm, but in the channel
+   Rf x A1 x A2 is about 190 kohm, so the unity-gain frequency reached
+   550 kHz at ff_cold and the phase margin fell to 51 deg at ss_cold and
+   57 deg at ff_cold. The output's degeneration is now 20 kohm, which gives
+   62 deg and 70 deg there. The cost is source range: block_servo at ss_hot
+   sources 1.2 uA against the 2 uA budget (7.6 uA of sink), which leaves
+   less room for negative offsets at code 0 in that corner.
+
+5.7 Output device noise past its degeneration
+   The wide output PMOS has enough source capacitance that its 8 to
+   16 kohm degeneration is bypassed above a few MHz, so its channel noise
+   reaches the input unreduced and is about a quarter of the noise power
+   at s2. A 12 um device removed most of it but moved vc far enough from
+   the mirror diode that the loop railed at ss_cold. The wide device stays,
+   and the jitter row stays open.

@@ -4,8 +4,10 @@ Design review of the channel plan
 The channel plan was reviewed before design work by reviewers who had no
 part in it and saw only the requirements and the plan. Each fault below was
 shown with a failing case, worked by hand or with a small behavioural model.
-The plan was changed as stated, and no limit was eased. The table is
-introduced by its first column, the identifier that benches and notes use.
+The plan was changed as stated, and no limit was eased. The table below
+gives each fault with the identifier that the benches and notes use. The
+faults DR-1 to DR-7 were found before design work, and SR-1 and SR-2 in a
+second reading of the plan against the benches.
 
 .. list-table:: Faults found in the plan
    :header-rows: 1

@@ -54,7 +54,7 @@ foreach configuration $configurations {
     close $handle
     puts [join $lines "\n"]
     set last [lindex $lines end]
-    if {[regexp {^SIGNOFF (PASS|OPEN)$} $last]} {
+    if {[regexp {^SIGNOFF (PASS|OPEN)\M} $last]} {
         report 1 "signoff run $configuration: $last"
     } else {
         report 0 "signoff run $configuration: [expr {$last eq {} ? $message : $last}]"

@@ -21,23 +21,30 @@ threshold is set by a 4-bit rppd ladder; code 5 is the 1.3 fC setting.
 
 ## Results
 
-The figures below come from `signoff run signoff/pewtick.toml` on the
-schematic, with estimated wire loads; nothing is extracted yet.
+The figures below come from a whole `signoff run signoff/pewtick.toml`, the
+run that CI makes, on the schematic with estimated wire loads; nothing is
+extracted yet. Each range covers the five corners of the limits file unless
+the row names fewer.
 
-| Figure | Limit | Result | Run |
+| Figure | Limit | Result | Bench |
 |---|---|---|---|
-| function (0.8, 2.5, 15, 100 fC at code 5) | 0 errors | 0 at every corner | function, schematic |
-| function at code 15 | 0 errors | 0, but 1 at ss_cold | function at code 15, schematic |
-| leading-edge jitter at 15 fC | 30 ps | 30.4 to 35.7 ps | jitter, schematic, every corner |
-| firing charge at code 5 | 1.0 to 1.6 fC at 3 sigma | 1.62 fC mean at -40 C, 2.0 fC at 125 C | threshold, schematic, tt, 30 samples |
-| threshold shift with 1 uA | 0.2 fC | 0.12 fC worst (ff_hot) | dcshift, schematic, every corner |
-| baseline 25 ns after 100 fC | 0.2 fC | 0.01 to 0.21 fC | recovery, schematic, every corner |
-| TIA loop phase margin | 50 deg | 46.1 to 64.9 deg | loop, schematic, every corner |
-| servo loop phase margin | 60 deg | 73.9 to 88.8 deg | loop, schematic, every corner |
-| start-up | 50 us | 8.1 to 12.8 us (none at ff_hot) | startup, schematic, every corner |
-| power at 1.2 V, 27 C | 2.4 mW | 1.99 mW | power, schematic, tt |
+| events missed or extra, 0.8 to 100 fC at code 5 | 0 | 0 at every corner | function |
+| events missed or extra at code 15 | 0 | 0 at every corner | function at code 15 |
+| leading-edge jitter at 15 fC | 30 ps | 31.1 to 43.5 ps (37.7 at tt), not met | jitter |
+| firing charge at code 5, mean and 3 sigma of 30 samples | 1.0 to 1.6 fC | 0.97 to 1.80 fC at -40 C, 1.43 to 2.25 fC at 125 C, not met | threshold, tt |
+| firing charge at code 5 without mismatch | 1.11 to 1.49 fC | 1.24 to 2.37 fC (1.33 at tt), not met | dcshift |
+| threshold shift with 1 uA of DC input | 0.2 fC | 0.008 to 0.027 fC | dcshift |
+| baseline error 25 ns after 100 fC | 0.2 fC | 0.008 to 0.195 fC | recovery |
+| TIA loop phase margin | 50 deg | 59.0 to 76.1 deg | loop |
+| servo loop phase margin | 60 deg | 62.1 to 79.6 deg | loop |
+| start-up to 1 mV of the settled TIA output | 50 us | 10.7 to 28.9 us | startup |
+| s2 against vtarget after start-up | 10 mV | 3.8 to 4.8 mV | startup |
+| power at 1.2 V and 27 C | 2.4 mW | 2.08 mW | power, tt |
+| model against transistors at 15 fC | 30 ps | model not built | model |
 
-Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
+The rows not yet met, and the parts not yet built, are listed with their
+reasons in `signoff/pending`, which CI prints. The chain gain Gq x A1 x A2
+from `make gain` is 55.2, 57.6 and 43.6 mV/fC at -40, 27 and 125 C at tt.
 
 ## Use
 
