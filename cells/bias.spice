@@ -52,9 +52,11 @@ xr_core       core_r   vss      vss            rppd         w=1u   l=46u  b=0
 
 * core pmos pair, long for matching to the stage tail copies
 xmp_core1     core_a   core_p   vdd      vdd   sg13_lv_pmos w=4u   l=1u
+* matched to xmp_core1
 xmp_core2     core_b   core_p   vdd      vdd   sg13_lv_pmos w=4u   l=1u
 * core pmos cascodes keep the pair at equal drain voltage over the supply range
 xmp_core1_c   core_n   casc_p   core_a   vdd   sg13_lv_pmos w=4u   l=0.5u
+* matched to xmp_core1_c
 xmp_core2_c   core_p   casc_p   core_b   vdd   sg13_lv_pmos w=4u   l=0.5u
 
 * ----------------------------------------------------------------------

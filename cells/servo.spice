@@ -43,7 +43,7 @@ xc_filter     sink_gate   vss         cap_cmim w=36.5u l=36.5u
 * A pulse swings s2 by up to 0.45 V for 10 ns. Through the pair's 0.2 pF
 * of gate capacitance that pushes about 80 fC into the tail and the
 * mirror, which kicks vc by 15 mV. The filter keeps the fast swing off the
-* gate, and its pole at 1.6 MHz leaves the loop's phase margin near 70 deg.
+* gate, and its pole at 1.6 MHz leaves the loop's phase margin above 60 deg.
 * 100 kohm
 xr_input      s2          s2_slow     vss              rppd         w=0.5u l=190u b=0
 * 1 pF, with the resistor a 100 ns time constant
@@ -51,9 +51,11 @@ xc_input      s2_slow     vss         cap_cmim w=26u l=26u
 
 * input pair, narrow and long for a high gate voltage at the top of the range
 xmn_target    ota_d       vtarget     tail        vss  sg13_lv_nmos w=1u   l=24u
+* matched to xmn_target
 xmn_sense     vc          s2_slow     tail        vss  sg13_lv_nmos w=1u   l=24u
 * mirror load, wide for headroom above the pair at 0.9 V common mode
 xmp_load_d    ota_d       ota_d       vdd         vdd  sg13_lv_pmos w=3u   l=5u
+* matched to xmp_load_d
 xmp_load_o    vc          ota_d       vdd         vdd  sg13_lv_pmos w=3u   l=5u
 
 * The integrator returns to vdd, like the source of the output device it
