@@ -42,7 +42,7 @@ xm_mir_out s2      sb      vdd     vdd  sg13_lv_pmos  w=30u   l=0.3u  ng=6
 * The load, output and replica inverters are equal, so s2 sits at vtrip
 * at balance and the output inverter trips at the replica's voltage.
 * Each has 11 um2 of gate on a 0.6 um channel against trip mismatch,
-* which loads s2 with about 0.2 pF.
+* which loads s2 with an estimated 0.2 pF from the gate capacitances.
 * load on s2, about 75 uA and 1 mS at 27 C
 xm_load_n  s2      s2      vss     vss  sg13_lv_nmos  w=3u    l=0.6u  ng=1
 * five times the NMOS width puts vtrip near 0.51 V at 1.08 V

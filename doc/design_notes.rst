@@ -58,7 +58,10 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    reached the output through the load mirror. vref_bl now sits behind an
    RC of 135 ns and the load gates behind one of 95 ns, since both only
    have to follow temperature and the servo removes what is left below
-   200 kHz. The noise at s2 fell to 9.3 mV and the jitter to 29.7 ps at tt.
+   200 kHz. With the servo of that time, an NMOS sink, and the ladder step
+   before centring, the noise at s2 fell to 9.3 mV and the jitter to 29.7 ps
+   at tt. The later PMOS-output servo (5.5) and the centred step moved the
+   jitter at tt to 37.7 ps in the sign-off run (5.7).
 
 2. Discriminator
 ----------------
