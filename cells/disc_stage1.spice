@@ -14,7 +14,7 @@
 * eight 5 um units at 10 uA, long channel against barrier lowering
 xm_bias    refd    ib      vss     vss  sg13_lv_nmos  w=40u   l=2u    ng=8
 * pair current density at 10 uA, so refd sits at the tail voltage
-xm_refpair ib      inn     refd    vss  sg13_lv_nmos  w=20u   l=0.2u  ng=4
+xm_refpair ib      inn     refd    vss  sg13_lv_nmos  w=8u     l=0.15u ng=2
 * 16x the bias diode for a 160 uA tail, 5 uA of it into the cascode bias
 xm_tail    tail    ib      vss     vss  sg13_lv_nmos  w=640u  l=2u    ng=128
 
@@ -38,10 +38,10 @@ xr_cbias   cmid    tail    vss     rppd  w=0.5u  l=65u  b=0
 * ----------------------------------------------------------------------
 * Input pair and cascodes
 * ----------------------------------------------------------------------
-* weak inversion at 78 uA, gm/Id near 26 at 27 C
-xm_inp     dn      inp     tail    vss  sg13_lv_nmos  w=160u  l=0.2u  ng=32
+* 10 um2 each keeps the load on tia_out near 65 fF; the servo cancels its offset
+xm_inp     dn      inp     tail    vss  sg13_lv_nmos  w=64u    l=0.15u ng=16
 * matched to xm_inp
-xm_inn     dp      inn     tail    vss  sg13_lv_nmos  w=160u  l=0.2u  ng=32
+xm_inn     dp      inn     tail    vss  sg13_lv_nmos  w=64u    l=0.15u ng=16
 * short and wide, so its drain keeps headroom above the pair
 xm_casc_n  outn    casc    dn      vss  sg13_lv_nmos  w=32u   l=0.13u ng=8
 * matched to xm_casc_n
