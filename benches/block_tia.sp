@@ -29,7 +29,7 @@ xload_lp   ibp_lad  ibp_lad  vdd  vdd  sg13_lv_pmos w=32u l=4u ng=8
 * ----------------------------------------------------------------------
 * supply current of the amplifier alone
 vcell    vdd      vdd_tia  0
-xdut     in       out      fb       vref_bl  ib  vdd_tia  vss  tia
+xdut     in       out      fb       vref_bl  rep  rep  ib  vdd_tia  vss  tia
 
 csensor  in       vss      3.5p
 

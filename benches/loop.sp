@@ -8,15 +8,17 @@ Pewtick loop bench
 .include benches/channel.inc
 
 * channel with both loops opened by probes
-xchan  in iref thr0 thr1 thr2 thr3 out tia_out fb s2 s2_servo vdd vss  pewtick_core
+xchan  in iref thr0 thr1 thr2 thr3 out tia_out fb rep rep_fb s2 s2_servo vdd vss  pewtick_core
 
 * probes
 * Each probe is a zero-volt source in series with the loop and a
 * zero-ampere source into its far side; the two runs of each loop
 * excite one of them at a time.
-.param vtia = 0  itia = 0  vservo = 0  iservo = 0  isignal = 0
+.param vtia = 0  itia = 0  vrep = 0  irep = 0  vservo = 0  iservo = 0  isignal = 0
 vprobe_tia    tia_out   fb        dc 0  ac {vtia}
 iprobe_tia    vss       fb        dc 0  ac {itia}
+vprobe_rep    rep       rep_fb    dc 0  ac {vrep}
+iprobe_rep    vss       rep_fb    dc 0  ac {irep}
 vprobe_servo  s2        s2_servo  dc 0  ac {vservo}
 iprobe_servo  vss       s2_servo  dc 0  ac {iservo}
 
@@ -51,6 +53,36 @@ let tia_dc_db = magnitude[0]
 echo "tia_loop_db = $&tia_dc_db"
 echo "tia_fc_mhz = $&tia_fc_mhz"
 echo "tia_pm_deg = $&tia_pm_deg"
+destroy all
+
+* replica loop
+* Probe between the replica's output and the driven end of its feedback
+* resistor.
+alterparam vrep = 1
+reset
+ac dec 40 10k 20g
+set voltage_plot = $curplot
+alterparam vrep = 0
+alterparam irep = 1
+reset
+ac dec 40 10k 20g
+set current_plot = $curplot
+alterparam irep = 0
+let av = {$voltage_plot}.v(rep_fb)
+let bi = {$current_plot}.i(vprobe_rep)
+let tv = -(av+1)/av
+let ti = -bi/(bi+1)
+let ratio = (tv*ti-1)/(tv+ti+2)
+let magnitude = db(ratio)
+let phase = 180*cph(ratio)/pi
+meas ac rep_fc when magnitude=0 fall=1
+meas ac rep_phase find phase when magnitude=0 fall=1
+let replica_pm_deg = 180 + rep_phase - 360*floor((180 + rep_phase + 180)/360)
+let replica_fc_mhz = rep_fc*1e-6
+let replica_dc_db = magnitude[0]
+echo "replica_loop_db = $&replica_dc_db"
+echo "replica_fc_mhz = $&replica_fc_mhz"
+echo "replica_pm_deg = $&replica_pm_deg"
 destroy all
 
 * closed-loop transimpedance

@@ -14,7 +14,7 @@
 * eight 5 um units at 10 uA, long channel against barrier lowering
 xm_bias    refd    ib      vss     vss  sg13_lv_nmos  w=40u   l=2u    ng=8
 * pair current density at 10 uA, so refd sits at the tail voltage
-xm_refpair ib      inn     refd    vss  sg13_lv_nmos  w=8u     l=0.15u ng=2
+xm_refpair ib      inn     refd    vss  sg13_lv_nmos  w=8u   l=0.3u  ng=2
 * 16x the bias diode for a 160 uA tail, 5 uA of it into the cascode bias
 xm_tail    tail    ib      vss     vss  sg13_lv_nmos  w=640u  l=2u    ng=128
 
@@ -39,9 +39,9 @@ xr_cbias   cmid    tail    vss     rppd  w=0.5u  l=65u  b=0
 * Input pair and cascodes
 * ----------------------------------------------------------------------
 * 10 um2 each keeps the load on tia_out near 65 fF; the servo cancels its offset
-xm_inp     dn      inp     tail    vss  sg13_lv_nmos  w=64u    l=0.15u ng=16
+xm_inp     dn      inp     tail    vss  sg13_lv_nmos  w=56u   l=0.3u  ng=14
 * matched to xm_inp
-xm_inn     dp      inn     tail    vss  sg13_lv_nmos  w=64u    l=0.15u ng=16
+xm_inn     dp      inn     tail    vss  sg13_lv_nmos  w=56u   l=0.3u  ng=14
 * short and wide, so its drain keeps headroom above the pair
 xm_casc_n  outn    casc    dn      vss  sg13_lv_nmos  w=32u   l=0.13u ng=8
 * matched to xm_casc_n
@@ -54,9 +54,9 @@ xm_casc_p  outp    casc    dp      vss  sg13_lv_nmos  w=32u   l=0.13u ng=8
 * mode keeps the cascodes saturated at 1.08 V and 125 C, where the
 * constant-gm current is highest. The gain stays gm x R.
 * 7.2 kohm for a gain of 10 to 12 with the constant-gm pair
-xr_outn    vdd     outn    vss     rppd  w=1u  l=27u  b=0
+xr_outn    vdd     outn    vss     rppd  w=1u  l=29.5u  b=0
 * matched to xr_outn
-xr_outp    vdd     outp    vss     rppd  w=1u  l=27u  b=0
+xr_outp    vdd     outp    vss     rppd  w=1u  l=29.5u  b=0
 * 5x the PMOS reference, 30 uA at 27 C, long enough to stay well above R
 xm_bleed_n outn    cbp     vdd     vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2
 * matched to xm_bleed_n

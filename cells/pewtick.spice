@@ -5,12 +5,13 @@
 * ----------------------------------------------------------------------
 * Channel with its two loops brought out
 * ----------------------------------------------------------------------
-* The loop bench breaks the TIA loop between out and fb, and the servo
-* loop between s2 and the servo input, so both ends are ports here.
-.subckt pewtick_core in iref thr0 thr1 thr2 thr3 out tia_out fb s2 s2_servo vdd vss
+* The loop bench breaks the TIA loop between out and fb, the replica loop
+* between rep and rep_fb, and the servo loop between s2 and the servo
+* input, so all their ends are ports here.
+.subckt pewtick_core in iref thr0 thr1 thr2 thr3 out tia_out fb rep rep_fb s2 s2_servo vdd vss
 
 * blocks
-xtia    in tia_out fb vref_bl ib_tia vdd vss                        tia
+xtia    in tia_out fb vref_bl rep rep_fb ib_tia vdd vss             tia
 xs1     tia_out vref_bl s1p s1n ib_s1 vdd vss                       disc_stage1
 xs2     s1p s1n s2 out vtrip ib_s2 vdd vss                          disc_stage2
 xsrv    s2_servo vtarget vc in ib_srv vdd vss                       servo
@@ -44,5 +45,5 @@ cw_ibp_lad  ibp_lad   vss  30f
 * Channel
 * ----------------------------------------------------------------------
 .subckt pewtick in iref thr0 thr1 thr2 thr3 out vdd vss
-xcore   in iref thr0 thr1 thr2 thr3 out tia_out tia_out s2 s2 vdd vss   pewtick_core
+xcore   in iref thr0 thr1 thr2 thr3 out tia_out tia_out rep rep s2 s2 vdd vss   pewtick_core
 .ends pewtick
