@@ -38,7 +38,7 @@ xr_cbias   cmid    tail    vss     rppd  w=0.5u  l=65u  b=0
 * ----------------------------------------------------------------------
 * Input pair and cascodes
 * ----------------------------------------------------------------------
-* 10 um2 each keeps the load on tia_out near 65 fF; the servo cancels its offset
+* 17 um2 each keeps the load on tia_out under 0.1 pF; the servo cancels its offset
 xm_inp     dn      inp     tail    vss  sg13_lv_nmos  w=56u   l=0.3u  ng=14
 * matched to xm_inp
 xm_inn     dp      inn     tail    vss  sg13_lv_nmos  w=56u   l=0.3u  ng=14
@@ -53,7 +53,7 @@ xm_casc_p  outp    casc    dp      vss  sg13_lv_nmos  w=32u   l=0.13u ng=8
 * The bleeds carry about 40 % of each branch current, so the output common
 * mode keeps the cascodes saturated at 1.08 V and 125 C, where the
 * constant-gm current is highest. The gain stays gm x R.
-* 7.2 kohm for a gain of 10 to 12 with the constant-gm pair
+* 7.7 kohm for a gain of 10 to 12 with the constant-gm pair
 xr_outn    vdd     outn    vss     rppd  w=1u  l=29.5u  b=0
 * matched to xr_outn
 xr_outp    vdd     outp    vss     rppd  w=1u  l=29.5u  b=0
