@@ -54,4 +54,69 @@ test no_total {a summary without the total fails} -body {
     share noise_no_total.txt
 } -returnCodes error -match glob -result {*no onoise_total*}
 
+# largest contributors
+# The feedback resistor's three parts add to 24 % of the power, and the
+# parent line that repeats them is left out.
+proc largest {name} {
+    lassign [noise_share::read_summary [file join $::cases $name]] total sources
+    return [noise_share::contributors $total $sources]
+}
+
+proc rounded {entries} {
+    set result {}
+    foreach entry $entries {
+        lassign $entry device share
+        lappend result $device [format %.2f $share]
+    }
+    return $result
+}
+
+test contributors_known {five largest devices of a summary with a known answer} -body {
+    rounded [largest noise_devices.txt]
+} -result {xchan.xcore.xtia.xn1 36.00 xchan.xcore.xsrv.xmp_out 25.00 xchan.xcore.xtia.xrf 24.00 xchan.xcore.xs1.xm_inp 9.00 xchan.xcore.xbias.xr_core 4.00}
+
+test contributors_reversed {the same summary in reverse order ranks the same} -body {
+    rounded [largest noise_devices_reversed.txt]
+} -result {xchan.xcore.xtia.xn1 36.00 xchan.xcore.xsrv.xmp_out 25.00 xchan.xcore.xtia.xrf 24.00 xchan.xcore.xs1.xm_inp 9.00 xchan.xcore.xbias.xr_core 4.00}
+
+test contributors_two {two unequal devices in both orders} -body {
+    set forward  [dict create n.xa.nm_idid 2e-4 n.xb.nm_idid 1e-4]
+    set backward [dict create n.xb.nm_idid 1e-4 n.xa.nm_idid 2e-4]
+    set total [expr {sqrt(5e-8)}]
+    list [rounded [noise_share::contributors $total $forward 2]] \
+         [rounded [noise_share::contributors $total $backward 2]]
+} -result {{xa 80.00 xb 20.00} {xa 80.00 xb 20.00}}
+
+test servo_share_devices {servo share of the same summary} -body {
+    lassign [share noise_devices.txt] percent servo
+    list [near $percent 25.0 0.01] [near $servo 5.0e-4 1e-9]
+} -result {1 1}
+
+test device_names {device of a source inside a kit device and at the top} -body {
+    list [noise_share::device {n.xchan.xcore.xtia.xrf.nr1_body thermal noise}] \
+         [noise_share::device r.xchan.xcore.xtia.xccb.r1] \
+         [noise_share::device rthr0]
+} -result {xchan.xcore.xtia.xrf xchan.xcore.xtia.xccb rthr0}
+
+test figure_name {device path as a figure name} -body {
+    noise_share::figure_name 3 xchan.xcore.xsrv.xmp_out
+} -result noise_3_xchan_xcore_xsrv_xmp_out_pct
+
+test contributors_few {fewer devices than asked for fail} -body {
+    largest noise_few_devices.txt
+} -returnCodes error -match glob -result {*only 2 noise sources*}
+
+test contributors_garbled {a garbled summary fails before ranking} -body {
+    largest noise_garbled.txt
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test contributors_unbalanced {sources that do not add up fail before ranking} -body {
+    lassign [noise_share::read_summary [file join $cases noise_unbalanced.txt]] total sources
+    noise_share::contributors $total $sources 2
+} -returnCodes error -match glob -result {*add up*}
+
+test contributors_missing {a missing summary fails} -body {
+    largest no_such_file.txt
+} -returnCodes error -match glob -result {*missing*}
+
 cleanupTests
