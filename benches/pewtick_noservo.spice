@@ -1,0 +1,46 @@
+* ----------------------------------------------------------------------
+* pewtick_noservo.spice    Channel copy with a fixed threshold, no servo
+* ----------------------------------------------------------------------
+
+.subckt pewtick_noservo in iref thr0 thr1 thr2 thr3 out vdd vss
+
+* blocks
+* The ladder stays so that vtrip carries the same load as in the channel.
+xtia    in tia_out tia_out vref_bl ib_tia vdd vss                  tia
+xs1     tia_out vref_fixed s1p s1n ib_s1 vdd vss                    disc_stage1
+xs2     s1p s1n s2 out vtrip ib_s2 vdd vss                          disc_stage2
+xlad    vtrip thr0 thr1 thr2 thr3 vtarget ibn_lad ibp_lad vdd vss   ladder
+xbias   iref ib_tia ib_s1 ib_s2 ib_fixed ibn_lad ibp_lad vdd vss    bias
+
+* ----------------------------------------------------------------------
+* Fixed threshold
+* ----------------------------------------------------------------------
+* A small copy of the bias cell's 10 uA servo current flows from vref_bl
+* through the TIA's own 100 kohm reference filter and the step resistor
+* into a sink, so stage 1 compares tia_out with a level one threshold
+* below the baseline.
+* servo bias termination, as in the servo
+xmn_fixed_bias  ib_fixed    ib_fixed    vss  vss  sg13_lv_nmos w=5u   l=1u  ng=2
+* sink near 50 nA, long for a small copy
+xmn_fixed_sink  vref_fixed  ib_fixed    vss  vss  sg13_lv_nmos w=0.3u l=59u
+* step resistor
+xr_fixed        vref_bl     vref_fixed  vss       rppd         w=0.5u l=10u b=0
+
+* wire loads
+cw_in          in          vss  20f
+cw_tia_out     tia_out     vss  10f
+cw_vref_bl     vref_bl     vss  10f
+cw_vref_fixed  vref_fixed  vss   5f
+cw_s1p         s1p         vss   5f
+cw_s1n         s1n         vss   5f
+cw_s2          s2          vss  10f
+cw_vtrip       vtrip       vss  15f
+cw_vtarget     vtarget     vss  10f
+cw_out         out         vss  20f
+cw_ib_tia      ib_tia      vss  30f
+cw_ib_s1       ib_s1       vss  30f
+cw_ib_s2       ib_s2       vss  30f
+cw_ib_fixed    ib_fixed    vss  30f
+cw_ibn_lad     ibn_lad     vss  30f
+cw_ibp_lad     ibp_lad     vss  30f
+.ends pewtick_noservo
