@@ -21,7 +21,7 @@ xbias   iref ib_tia ib_s1 ib_s2 ib_fixed ibn_lad ibp_lad vdd vss    bias
 * below the baseline.
 * servo bias termination, as in the servo
 xmn_fixed_bias  ib_fixed    ib_fixed    vss  vss  sg13_lv_nmos w=5u   l=1u  ng=2
-* sink near 50 nA, long for a small copy
+* about 29 nA at tt and 27 C, which puts code 5 at 1.29 fC
 xmn_fixed_sink  vref_fixed  ib_fixed    vss  vss  sg13_lv_nmos w=0.3u l=59u
 * step resistor
 xr_fixed        vref_bl     vref_fixed  vss       rppd         w=0.5u l=10u b=0
