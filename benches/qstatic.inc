@@ -4,8 +4,8 @@
 * Control lines. Before them set qsmall (fC), window, s2_node and
 * vtrip_node; after them qstatic holds the charge that takes s2 from its
 * rest level to vtrip at the small pulse's response, and response the s2
-* swing per fC in mV. qstatic is -1 where the small pulse fired or s2
-* did not move.
+* swing per fC in mV, and margin s2 less vtrip at rest in mV. qstatic is
+* -1 where the small pulse fired or s2 did not move.
 set charge = $qsmall
 .include benches/fire.inc
 let rest_s2    = v($s2_node)[0]
@@ -17,5 +17,7 @@ if ($outmax lt $halfway) and (swing gt 0)
 end
 let per_fc = swing/$qsmall*1e3
 set qstatic  = "$&static"
+let rest_mv  = (rest_s2 - rest_vtrip)*1e3
 set response = "$&per_fc"
+set margin   = "$&rest_mv"
 destroy all

@@ -32,3 +32,4 @@ else
   echo "threshold: no static threshold from a $qsmall fC pulse"
 end
 echo "s2_mv_per_fc = $response"
+echo "s2_rest_mv = $margin"
