@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# ci.tcl    Unit tests, then a whole sign-off run of each configuration
+# ci.tcl    Unit tests, layouts, then every sign-off configuration
 # ----------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -36,6 +36,16 @@ if {[catch {exec tclsh tests/all.tcl 2>@1} output]} {
     if {$total == 0} {
         report 0 "unit tests: none ran"
     }
+}
+
+# drawn cells
+# The configurations read the GDS from build/gds, so it is built first.
+if {[catch {exec make layout 2>@1} output]} {
+    puts $output
+    report 0 "make layout"
+} else {
+    puts $output
+    report 1 "make layout"
 }
 
 # sign-off runs
