@@ -4,17 +4,21 @@
 
 SIGNOFF ?= signoff
 CORES   ?= 8
+MAGIC   ?= magic
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/pewtick.toml
 BLOCKS  := benches/blocks.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all channel test gain blocks mismatch-split servo-removed clean
+.PHONY: all channel test gain blocks mismatch-split servo-removed layout layout-png clean
 
 # main benches at the typical corner
 # One signoff call runs all three, prints every row and exits non-zero
 # at the end when one missed.
 all: channel
 
-channel:
+channel: layout
 	$(SIGNOFF) sim $(CONFIG) function jitter power --corner tt -j $(CORES)
 
 # what CI runs
@@ -23,22 +27,39 @@ test:
 
 # chain gain over temperature
 # The recovery bench prints s2_mv_per_fc, which is Gq x A1 x A2.
-gain:
+gain: layout
 	$(SIGNOFF) sim $(CONFIG) recovery --corner tt --at temp=-40,27,125
 
 # block runs at the typical corner
-blocks:
+blocks: layout
 	for bench in block_tia block_disc block_servo block_ladder block_bias; do \
 	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner tt || exit 1; \
 	done
 
 # threshold mismatch by block, 20 samples at tt and 125 C
-mismatch-split:
+mismatch-split: layout
 	tclsh benches/mismatch_split.tcl -samples 20 -cores $(CORES) -signoff $(SIGNOFF)
 
 # threshold spread with and without the servo, 30 samples at -40 and 125 C
-servo-removed:
+servo-removed: layout
 	tclsh benches/servo_removed.tcl -samples 30 -cores $(CORES) -signoff $(SIGNOFF)
+
+# drawn cells from their Magic scripts
+# Magic exits cleanly after a script error, so a missing GDS is the failure.
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1
+	@test -s $@ || { cat build/gds/$*.log; echo "$<: no GDS written"; exit 1; }
+	$(PYTHON) layout/extblock.py $@ || { rm -f $@; exit 1; }
+
+# pictures of the drawn cells
+layout-png: layout
+	for cell in $(DRAWN); do \
+	    $(PYTHON) layout/png.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build
