@@ -10,19 +10,19 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # w and l in um as in the schematic; w is the total over ng fingers
 set sizes {
     xm_bias     {sg13_lv_nmos   40     2      8}
-    xm_refpair  {sg13_lv_nmos    8     0.15   2}
+    xm_refpair  {sg13_lv_nmos    8     0.3    2}
     xm_tail     {sg13_lv_nmos  640     2    128}
     xm_cbn      {sg13_lv_nmos   20     2      4}
     xm_cbp      {sg13_lv_pmos    2     0.5    1}
     xm_cbc      {sg13_lv_pmos    2     0.5    1}
     xm_cdiode   {sg13_lv_nmos    2     0.13   1}
     xr_cbias    {rppd            0.5  65      1}
-    xm_inp      {sg13_lv_nmos   64     0.15  16}
-    xm_inn      {sg13_lv_nmos   64     0.15  16}
+    xm_inp      {sg13_lv_nmos   56     0.3   14}
+    xm_inn      {sg13_lv_nmos   56     0.3   14}
     xm_casc_n   {sg13_lv_nmos   32     0.13   8}
     xm_casc_p   {sg13_lv_nmos   32     0.13   8}
-    xr_outn     {rppd            1    27      1}
-    xr_outp     {rppd            1    27      1}
+    xr_outn     {rppd            1    31      1}
+    xr_outp     {rppd            1    31      1}
     xm_bleed_n  {sg13_lv_pmos   10     0.5    2}
     xm_bleed_p  {sg13_lv_pmos   10     0.5    2}
 }
@@ -251,7 +251,7 @@ set inp_bus [expr {$y + 1.05}]
 set y [expr {$y + 1.8}]
 set x $core
 foreach unit {pair_a1 pair_b1 pair_b2 pair_a2} device {xm_inp xm_inn xm_inn xm_inp} {
-    set x [expr {[place $unit $device 8 $x $y] + 0.8}]
+    set x [expr {[place $unit $device 7 $x $y] + 0.8}]
 }
 bus $core [right pair_a2] $inn_bus
 bus $core [right pair_a2] $inp_bus
@@ -323,12 +323,12 @@ set y [expr {$well_top + 1.5}]
 # ----------------------------------------------------------------------
 # Loads ABBA and cascode bias resistor
 # ----------------------------------------------------------------------
-# Each load is two 13.5 um bars in series, joined at the top. The bias
+# Each load is two 15.5 um bars in series, joined at the top. The bias
 # resistor is four bars in a snake, raised 1 um so that the loads' vdd
 # ends can pass under it.
 set x [expr {[centre bleed_a1] + 1.2 - 0.5}]
 foreach unit {load_a2 load_b2 load_b1 load_a1} device {xr_outn xr_outp xr_outp xr_outn} {
-    place $unit $device 13.5 $x $y
+    place $unit $device 15.5 $x $y
     set x [expr {$x + 2.4}]
 }
 set x [expr {$x + 0.5}]
