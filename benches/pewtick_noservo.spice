@@ -6,7 +6,7 @@
 
 * blocks
 * The ladder stays so that vtrip carries the same load as in the channel.
-xtia    in tia_out tia_out vref_bl ib_tia vdd vss                  tia
+xtia    in tia_out tia_out vref_bl rep rep ib_tia vdd vss          tia
 xs1     tia_out vref_fixed s1p s1n ib_s1 vdd vss                    disc_stage1
 xs2     s1p s1n s2 out vtrip ib_s2 vdd vss                          disc_stage2
 xlad    vtrip thr0 thr1 thr2 thr3 vtarget ibn_lad ibp_lad vdd vss   ladder
@@ -15,14 +15,19 @@ xbias   iref ib_tia ib_s1 ib_s2 ib_fixed ibn_lad ibp_lad vdd vss    bias
 * ----------------------------------------------------------------------
 * Fixed threshold
 * ----------------------------------------------------------------------
-* A small copy of the bias cell's 10 uA servo current flows from vref_bl
-* through the TIA's own 100 kohm reference filter and the step resistor
-* into a sink, so stage 1 compares tia_out with a level one threshold
-* below the baseline.
+* A small copy of the bias cell's 10 uA servo current flows from a PMOS
+* mirror through the step resistor and the TIA's own 100 kohm reference
+* filter into vref_bl, so stage 1 compares tia_out with a fixed level set
+* against the baseline. It is sized so that code 5's 1.3 fC fires at tt
+* and 27 C without mismatch.
 * servo bias termination, as in the servo
 xmn_fixed_bias  ib_fixed    ib_fixed    vss  vss  sg13_lv_nmos w=5u   l=1u  ng=2
-* about 29 nA at tt and 27 C, which puts code 5 at 1.29 fC
-xmn_fixed_sink  vref_fixed  ib_fixed    vss  vss  sg13_lv_nmos w=0.3u l=59u
+* 1/80 of the bias, 125 nA
+xmn_fixed_copy  pmirror     ib_fixed    vss  vss  sg13_lv_nmos w=0.5u l=8u
+* PMOS mirror diode
+xmp_fixed_diode pmirror     pmirror     vdd  vdd  sg13_lv_pmos w=1u   l=2u
+* about a tenth of the diode current into the step
+xmp_fixed_src   vref_fixed  pmirror     vdd  vdd  sg13_lv_pmos w=0.3u l=5.1u
 * step resistor
 xr_fixed        vref_bl     vref_fixed  vss       rppd         w=0.5u l=10u b=0
 
@@ -41,6 +46,7 @@ cw_ib_tia      ib_tia      vss  30f
 cw_ib_s1       ib_s1       vss  30f
 cw_ib_s2       ib_s2       vss  30f
 cw_ib_fixed    ib_fixed    vss  30f
+cw_pmirror     pmirror     vss   5f
 cw_ibn_lad     ibn_lad     vss  30f
 cw_ibp_lad     ibp_lad     vss  30f
 .ends pewtick_noservo
