@@ -65,7 +65,7 @@ xsweep   vtarget   vtarget vc_sweep  out_sweep  ib_sweep  vdd vss  servo
 * Slew
 * ----------------------------------------------------------------------
 
-* s2 steps by 0.4 V, since 0.1 V does not switch the narrow pair fully.
+* s2 steps by 0.4 V, far past the pair's linear range, so vc slews.
 ib_slew    vdd  ib_slew    10u
 vs2_slew   s2_slew    0  pwl(0 0.83 20u 0.83 20.01u 0.43)
 xslew    s2_slew   vtarget vc_slew   out_slew  ib_slew   vdd vss  servo
