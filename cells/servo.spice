@@ -43,10 +43,11 @@ xc_filter     sink_gate   vss         cap_cmim w=36.5u l=36.5u
 * ----------------------------------------------------------------------
 
 * input resistor
-* 50 kohm keeps the pair's gate capacitance off s2 during a pulse, where
-* it slowed the edge at the crossing. The pole it makes with that
-* capacitance lies near 10 MHz, well above the loop crossover.
-xr_input      s2          s2_slow     vss              rppd         w=0.5u l=95u  b=0
+* 20 kohm keeps the pair's gate capacitance off s2 during a pulse, where
+* it slowed the edge at the crossing. A larger resistor or an added
+* filter cap smooths the pulse into the linear range of the pair, and
+* the kick on vc 25 ns after 100 fC then grows.
+xr_input      s2          s2_slow     vss              rppd         w=0.5u l=38u  b=0
 
 * input pair, 50 um2 each, near weak inversion
 xmn_target    ota_d       vtarget     tail        vss  sg13_lv_nmos w=2.5u l=20u
