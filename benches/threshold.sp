@@ -16,14 +16,14 @@ xchan  in iref thr0 thr1 thr2 thr3 out vdd vss  pewtick
 * Inner nodes of the cells
 * ----------------------------------------------------------------------
 * The servo's output current is estimated from the drops on its two
-* degeneration resistors at their nominal values (19.6 and 43.3 kohm at
+* degeneration resistors at their nominal values (18.6 and 35.1 kohm at
 * 27 C, 170 ppm/K), so mismatch in them is not seen.
 set s2_node      = xchan.s2
 set vtrip_node   = xchan.xcore.vtrip
 set source_node  = xchan.xcore.xsrv.source_top
 set sink_node    = xchan.xcore.xsrv.sink_bottom
-set source_ohm   = 19.6e3
-set sink_ohm     = 43.3e3
+set source_ohm   = 18.6e3
+set sink_ohm     = 35.1e3
 
 * ----------------------------------------------------------------------
 * Servo current at rest

@@ -63,6 +63,43 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    at tt. The later PMOS-output servo (5.5) and the centred step moved the
    jitter at tt to 37.7 ps in the sign-off run (5.7).
 
+1.9 Open-loop gain set by the transistors' output resistance
+   The first cut's charge gain followed A0 = gm1 x Rout, and the
+   transistors' share of Rout fell hot, so Gq x A1 x A2 fell from 57.6 to
+   43.6 mV/fC between 27 and 125 C. A0 is now set by RL, drawn as two
+   9.1 kohm rppd from vdd and vss (xrlu, xrld) whose Thevenin level sits
+   near the output's rest level, in parallel with Rf. A single rppd to a
+   buffered node would have needed a second amplifier, and an RC-held node
+   a capacitor near 20 pF. The load gained a PMOS cascode (xp2). In
+   block_tia at tt, A0 is 28.6 to 29.6 from -40 to 125 C (schematic).
+
+1.10 The NMOS side still set Rout hot
+   With the 0.13 um input device, its own output conductance reached
+   1.5 mS at 125 C and the 0.2 um cascode sat near the edge of saturation,
+   so the NMOS side presented 5.7 kohm against the 3.3 kohm of RL || Rf.
+   The transistors then gave only 2x, not 3x, and Gq still fell 12 % hot.
+   The cascode is now 96 um by 0.4 um and its gate bias resistor is
+   8.5 kohm, which lowers the input drain to 0.18 to 0.23 V. A0 is 30.2,
+   32.0 and 31.3 at -40, 27 and 125 C (block_tia, tt, schematic). A
+   0.2 um input device was tried as well: its threshold is about 80 mV
+   lower, the input rested at 0.29 V at ff_hot and Gq fell 20 % there.
+
+1.11 Replica at 1/40 without a dominant pole
+   The replica is one finger of each device in the amplifier, with 4 Rf
+   in its feedback. Its gate has almost no capacitance, so a 0.6 pF
+   cap_cmim on its output (xcrep) makes that node the dominant pole. The
+   loop bench measures the replica's own margin, 72.6 deg at tt
+   (schematic).
+
+1.12 Load noise against headroom
+   The wide load of 1.10 runs at 0.17 V of overdrive and gave 24 to 26 %
+   of the noise power at s2 in the jitter bench at tt. A 127 ohm rppd
+   degeneration on the load and its mirror fingers cut the TIA output
+   noise from 792 to 670 uV rms (block_tia, tt), but the PMOS stack then
+   had too little room at 1.08 V: Gq x A1 x A2 fell 23 % from 27 to
+   125 C and A0 dropped to 22.8 at ss_hot. It was removed (attempt 3 on
+   the jitter row, section 6).
+
 2. Discriminator
 ----------------
 
@@ -125,6 +162,34 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    +3 % hot. A device at the pair's current density, gated from inn, now
    sits in series with the reference diode and holds its drain at the tail
    voltage. A1 is 11.1, 11.5 and 11.4 at -40, 27 and 125 C.
+
+2.11 Stage 1 input capacitance
+   The 160 um by 0.2 um pair put 178 fF on tia_out (block_disc, tt). A
+   64 um by 0.15 um pair cut it to 64 fF, but its higher threshold left
+   the tail at 0.10 V at -40 C and A1 fell 7 % cold. The pair is now
+   56 um by 0.3 um, whose lower threshold keeps the tail at 0.16 to
+   0.24 V, with 83 to 93 fF of input capacitance and A1 of 10.3 to 10.6
+   over temperature (block_disc, tt, schematic).
+
+2.12 Stage 1 gain at the slow corners with the real bias
+   With the pair of 2.11 and 7.7 kohm loads, the drawn stage gave A1 of
+   9.62 at ss_cold and 9.74 at ss_hot in its own sign-off
+   (signoff/disc_stage1.toml, extracted), where the constant-gm core runs
+   at 6.1 and 10.8 uA. The loads are now 8.1 kohm, and A1 is 10.09 to
+   11.68 over the five corners, extracted.
+
+2.13 Inverter headers
+   The self-biased inverters' gm at the trip point runs from 0.56 to
+   1.74 mS over the corners (block_disc, schematic). PMOS headers copied
+   from the constant-gm bias, with the load inverter at half size and a
+   degeneration-free NMOS setting the trip point, held it to 0.54 to
+   0.76 mS. The stage then slowed from 1.16 to 1.54 ns of delay at 10 mV
+   of overdrive, A2 fell to 0.93 at ff_cold at the servo's operating
+   point, and the firing charge at code 5 without mismatch (dcshift)
+   became 1.33, 1.96, 2.41, 2.04 and 1.46 fC at tt, ss_cold, ss_hot,
+   ff_cold and ff_hot, against 1.41, 1.82, 2.37, 1.28 and 1.72 fC with
+   the self-biased inverters. The self-biased inverters were kept
+   (attempt 3 on threshold_corners, section 6).
 
 3. Bias
 -------
