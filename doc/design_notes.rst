@@ -277,3 +277,60 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    at s2. A 12 um device removed most of it but moved vc far enough from
    the mirror diode that the loop railed at ss_cold. The wide device stays,
    and the jitter row stays open.
+
+5.8 Output device noise, second pass
+   The 144 um by 5 um source of 5.7 gave 26 % of the noise power at s2.
+   The source is now 48 um by 0.2 um, whose source capacitance of about
+   50 fF keeps its 19 kohm degeneration effective up to the TIA's
+   bandwidth. The servo's share at s2 is 5.7 to 7.0 % over the corners
+   (jitter bench with the first-cut TIA, schematic) and 6 % with the
+   present TIA at tt.
+
+5.9 Sink reference set by its resistor
+   The sink's reference branch, meant as a quarter of ib, was set by its
+   120 kohm and the supply at about 4.5 uA, so the fixed sink ran from 8
+   to 11.6 uA over the corners. It is now a degenerated 1:2 mirror from
+   unit fingers, and the sink holds at 7.5 to 8.8 uA (block_servo).
+
+5.10 Source range lost to the pair's tail node
+   A 5 um by 10 um weak-inversion pair raised the tail node to 0.34 to
+   0.48 V, and with a 24 um by 0.2 um source the output could not source
+   at ss_cold or ss_hot (-0.19 and -0.12 uA). The pair is now 2.5 um by
+   20 um (50 um2 each) with the 48 um source, which sources 3.8 to
+   18.7 uA and sinks 7.5 to 8.8 uA over the corners (block_servo).
+
+5.11 OTA gain and the systematic offset
+   The long pair's own gain in weak inversion is only 47 to 60 at 0.1 uA,
+   about twenty times lower than the mirror's, so the OTA's gain is 39
+   to 73. The difference between vc and the mirror diode moves by about
+   80 mV from cold to hot, because the short source in weak inversion and
+   the long mirror in moderate inversion have different temperature
+   coefficients, and by about 25 mV per uA of rest current. The offset
+   therefore cannot stay under 1 mV everywhere. The mirror length centres
+   the channel's case: s2 ends 0.25 to 1.15 mV from vtarget after start-up
+   over the corners (startup bench, first-cut TIA, schematic), and
+   block_servo, at 3 uA of rest sink, gives 0.2 to 3.2 mV. This is listed
+   as open.
+
+5.12 Top of the vtarget range at 1.08 V
+   A mirror at half the pair's gm costs 0.1 V or more of diode headroom,
+   so at vtarget of 0.8 V and above the diode-side pair device leaves
+   saturation at ss_hot and ss_cold, and block_servo's sweep offset rises
+   to 44 mV at 0.8 V and 77 mV at 0.85 V at ss_hot. Code 15 puts vtarget
+   near vtrip + 0.19 V, about 0.75 V, below that edge.
+
+5.13 Input filter phase and slope
+   The 100 ns RC on the s2 input cost phase: with 50 ns the channel's
+   servo margin was 50.6 deg at ss_cold, and without the capacitor 70.8
+   deg. With no resistor at all the pair's gate capacitance loaded s2 and
+   the jitter at tt rose from 33.6 to 35.2 ps. The filter is now a 20 kohm
+   rppd alone. At 50 kohm, vc moved by 0.18 mV within 25 ns of a 100 fC
+   pulse and the recovery error at ff_hot was 0.213 fC; at 20 kohm it is
+   0.06 mV and 0.195 fC.
+
+5.14 Unity-gain frequency with the weak-inversion pair
+   The 5 um by 10 um pair put the servo loop at 728 kHz at ff_cold with
+   56 deg of margin. The 2.5 um by 20 um pair brings it to 455 kHz, and
+   the margin is 62.9 to 81.8 deg over the corners with the first-cut TIA
+   (loop bench, schematic). The 20 % spare asked before drawing (72 deg)
+   is missed at ss_cold, where most of the lag comes from the channel.
