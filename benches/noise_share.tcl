@@ -48,18 +48,21 @@ proc noise_share::read_summary {path} {
 # A device's own line repeats the sum of its parts, so a name that
 # prefixes another name is left out.
 proc noise_share::leaves {sources} {
-    set names [dict keys $sources]
-    set result [dict create]
-    foreach name $names {
-        set parent 0
-        foreach other $names {
-            if {$other ne $name && [string first "${name}_" $other] == 0} {
-                set parent 1
-                break
-            }
+    # Every prefix that ends before an underscore of some name is a parent.
+    # Collecting them first keeps the pass linear in the number of names,
+    # which runs to thousands with extracted cells.
+    set parents [dict create]
+    foreach name [dict keys $sources] {
+        set start 0
+        while {[set cut [string first "_" $name $start]] >= 0} {
+            dict set parents [string range $name 0 [expr {$cut - 1}]] 1
+            set start [expr {$cut + 1}]
         }
-        if {!$parent} {
-            dict set result $name [dict get $sources $name]
+    }
+    set result [dict create]
+    dict for {name values} $sources {
+        if {![dict exists $parents $name]} {
+            dict set result $name $values
         }
     }
     return $result
