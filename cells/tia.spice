@@ -12,8 +12,9 @@ xpb     ib       ib       vdd      vdd  sg13_lv_pmos w=7.5u  l=0.5u  ng=1
 * load gate filter
 * The bias cell's own noise reaches the output through the load mirror,
 * so the load gates sit behind an RC of about 100 ns.
-* about 50 kOhm
-xrpg    ib       pg       vss           rppd         w=0.5u  l=96u   b=0
+* about 50 kOhm, 96 um drawn as two series bars of 48 um
+xrpg_1  ib       pg_fold  vss           rppd         w=0.5u  l=48u   b=0
+xrpg_2  pg_fold  pg       vss           rppd         w=0.5u  l=48u   b=0
 * 1.9 pF to vdd
 xcib    pg       vdd                    cap_cmim     w=36u   l=36u
 
@@ -95,16 +96,20 @@ xn2r    rep      cb       xr       vss  sg13_lv_nmos w=2.4u  l=0.4u  ng=1
 xp1r    caspr    pg       vdd      vdd  sg13_lv_pmos w=7.5u  l=0.5u  ng=1
 * one finger of the load cascode
 xp2r    rep      cbp      caspr    vdd  sg13_lv_pmos w=3.75u l=0.25u ng=1
-* four times Rf
-xrfr    rfb      gr       vss           rppd         w=0.5u  l=92u   b=0
+* four times Rf, 92 um drawn as two series bars of 46 um
+xrfr_1  rfb      gr_fold  vss           rppd         w=0.5u  l=46u   b=0
+xrfr_2  gr_fold  gr       vss           rppd         w=0.5u  l=46u   b=0
 * dominant pole of the replica loop
 xcrep   rep      vss                    cap_cmim     w=20u   l=20u
 
 * reference filter
 * vref_bl only follows temperature, so it sits behind an RC of about 135 ns
 * to keep the replica's own noise off the comparison.
-* about 100 kOhm
-xrbl    rep      vref_bl  vss           rppd         w=0.5u  l=192u  b=0
+* about 100 kOhm, 192 um drawn as four series bars of 48 um
+xrbl_1  rep      bl_fold1 vss           rppd         w=0.5u  l=48u   b=0
+xrbl_2  bl_fold1 bl_fold2 vss           rppd         w=0.5u  l=48u   b=0
+xrbl_3  bl_fold2 bl_fold3 vss           rppd         w=0.5u  l=48u   b=0
+xrbl_4  bl_fold3 vref_bl  vss           rppd         w=0.5u  l=48u   b=0
 * 1.35 pF
 xcd     vref_bl  vss                    cap_cmim     w=30u   l=30u
 
