@@ -544,25 +544,21 @@ up rld_bar vss
 # ----------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------
-# two rows right of the trunks
-set x [expr {$spine_right + 4.5}]
-set y [expr {-4.0}]
-foreach {unit device upper lower} {
-    cap_ib xcib pg vdd  cap_cb xccb cb vss  cap_d xcd vref_bl vss
+# two rows over the resistor field and the core
+set y [expr {$lane_top + 0.6 * [llength $lanes_high] + 1.5}]
+foreach line {
+    {cap_ib xcib pg vdd  cap_cb xccb cb vss  cap_d xcd vref_bl vss}
+    {cap_cp xccp cbp vdd  cap_sg xcsg sg vss  cap_rep xcrep rep vss}
 } {
-    place $unit $device 1 $x $y
-    plates $unit $upper $lower
-    set x [expr {[right $unit] + 4.5}]
-}
-set cells_right [expr {$x - 4.5}]
-set x [expr {$spine_right + 4.5}]
-set y [expr {[top cap_ib] + 1.5}]
-foreach {unit device upper lower} {
-    cap_cp xccp cbp vdd  cap_sg xcsg sg vss  cap_rep xcrep rep vss
-} {
-    place $unit $device 1 $x $y
-    plates $unit $upper $lower
-    set x [expr {[right $unit] + 4.5}]
+    set x [expr {$field_left + 3.6}]
+    set height 0
+    foreach {unit device upper lower} $line {
+        place $unit $device 1 $x $y
+        plates $unit $upper $lower
+        set x [expr {[right $unit] + 4.5}]
+        set height [expr {max($height, [top $unit] - $y)}]
+    }
+    set y [expr {$y + $height + 1.5}]
 }
 
 # ----------------------------------------------------------------------
