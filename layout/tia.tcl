@@ -203,14 +203,15 @@ proc stack {x y} {
     via via3 $x $y
 }
 
-# whether a metal4 run of net from x to its trunk at y meets another run
+# Whether a metal4 run of net from x to its trunk at y keeps clear of the
+# others. Runs of one net are kept apart too, to avoid metal4 notches.
 proc clear {net x y} {
     global trunk runs
     set xt [dict get $trunk $net]
     set x0 [expr {min($x, $xt) - 0.15}]
     set x1 [expr {max($x, $xt) + 0.15}]
     foreach {other a0 a1 ay} $runs {
-        if {$other ne $net && $a0 < $x1 + 0.3 && $x0 < $a1 + 0.3 && abs($ay - $y) < 0.6} {
+        if {$a0 < $x1 + 0.3 && $x0 < $a1 + 0.3 && abs($ay - $y) < 0.6} {
             return 0
         }
     }
