@@ -336,7 +336,6 @@ set trunk [dict create]
 foreach net $trunks {
     dict set trunk $net [expr {$xc + 27.0 + [lsearch $trunks $net] * 1.0}]
 }
-set spine_right [expr {[dict get $trunk [lindex $trunks end]] + 0.25}]
 
 # ----------------------------------------------------------------------
 # Sink mirror
@@ -492,7 +491,6 @@ pin out m2 [expr {$xc - 25.0}] $out_bus
 # metal2 lane below or rises to one above.
 set field_bottom 1.0
 set x [expr {[left rlu_bar] - 1.5}]
-set bars {}
 foreach {unit device length} {
     bl1 xrbl 48  bl2 xrbl 48  bl3 xrbl 48  bl4 xrbl 48
     pg1 xrpg 48  pg2 xrpg 48
@@ -500,7 +498,6 @@ foreach {unit device length} {
     bp  xrbp 36  cb  xrcb 17  cp  xrcp 17
 } {
     place $unit $device $length $x $field_bottom
-    lappend bars $unit
     set x [expr {$x - 1.5}]
 }
 set field_left [expr {$x + 1.0}]
