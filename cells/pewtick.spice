@@ -21,10 +21,9 @@ xbias   iref ib_tia ib_s1 ib_s2 ib_srv ibn_lad ibp_lad vdd vss      bias
 * wire loads
 * Estimated from a floorplan with the TIA, stage 1 and the servo side by
 * side, about 60 um of minimum-width metal at 0.1 fF/um per short net.
+* Nets that run only between drawn cells (tia_out, fb, vref_bl) take their
+* wiring from the extracted cells and carry no estimate here.
 cw_in       in        vss  20f
-cw_tia_out  tia_out   vss  10f
-cw_fb       fb        vss   5f
-cw_vref_bl  vref_bl   vss  10f
 cw_s1p      s1p       vss   5f
 cw_s1n      s1n       vss   5f
 cw_s2       s2        vss  10f
