@@ -32,8 +32,11 @@ xm_cbc     casc    cbp     vdd     vdd  sg13_lv_pmos  w=2u    l=0.5u  ng=1
 * common mode. Its 5 uA returns through the tail source.
 * cascode current density at 5 uA, so it copies the cascode gate-source voltage
 xm_cdiode  casc    casc    cmid    vss  sg13_lv_nmos  w=2u    l=0.13u ng=1
-* 34 kohm, 0.17 V of pair drain-source voltage at 27 C, rising with T as the pair needs
-xr_cbias   cmid    tail    vss     rppd  w=0.5u  l=65u  b=0
+* 34 kohm in four bars, 0.17 V of pair drain-source voltage at 27 C, rising with T as the pair needs
+xr_cbias_1 cmid    cb1     vss     rppd  w=0.5u  l=16.25u  b=0
+xr_cbias_2 cb1     cb2     vss     rppd  w=0.5u  l=16.25u  b=0
+xr_cbias_3 cb2     cb3     vss     rppd  w=0.5u  l=16.25u  b=0
+xr_cbias_4 cb3     tail    vss     rppd  w=0.5u  l=16.25u  b=0
 
 * ----------------------------------------------------------------------
 * Input pair and cascodes
