@@ -6,8 +6,11 @@ part in it and saw only the requirements and the plan. Each fault below was
 shown with a failing case, worked by hand or with a small behavioural model.
 The plan was changed as stated, and no limit was eased. The table below
 gives each fault with the identifier that the benches and notes use. The
-faults DR-1 to DR-7 were found before design work, and SR-1 and SR-2 in a
-second reading of the plan against the benches.
+faults DR-1 to DR-7 were found before design work, SR-1 and SR-2 in a
+second reading of the plan against the benches, and RV-1 to RV-12 in a
+review of the revised plan against the first cut's results. Where a fix
+did not close the failing case, the table says so, and the row stays in
+the pending list with its best figure.
 
 .. list-table:: Faults found in the plan
    :header-rows: 1
@@ -101,3 +104,99 @@ second reading of the plan against the benches.
        2.5 fC pulse to fire the output, and prints no settling time
        otherwise.
      - startup, startup_target and startup_fires rows at every corner.
+   * - RV-1
+     - At tt, Gq x A1 x A2 fell from 57.6 to 43.6 mV/fC between 27 and
+       125 C, because the constant-gm core held gm1 but not the TIA's
+       output resistance, and code 5 fired at 1.84 fC at 125 C.
+     - high
+     - A0 is set by RL, an rppd divider from vdd and vss in parallel with
+       Rf, with cascoded NMOS and PMOS sides. A0 now holds within 6 % over
+       temperature, but the chain gain still falls hot through Gq, A1 and
+       A2 together, so the threshold row stays open.
+     - block_tia and the tia sign-off (row a0) print A0; ``make gain``
+       prints Gq, A1, A2 and their product at -40, 27 and 125 C;
+       dcshift.qth_fc at both ends; threshold row.
+   * - RV-2
+     - The capacitive form of RV-1 gives 2.2 mV/fC on the bench pulse and
+       a 4 ns tail that misses the recovery row.
+     - high
+     - Rejected; the resistive form of RV-1 is built.
+     - recovery and jitter rows.
+   * - RV-3
+     - With an 8x rule at 1.08 V the cascodes do not fit, and the ss_hot
+       baseline sits above vdd - 0.45 V.
+     - high
+     - 3x rule, 15 fC linear range. The TIA level shift is 6.7 uA through
+       Rf, and the output rests 0.58 to 0.65 V in the channel.
+     - block_tia prints A0 and the rest levels; function row at every
+       corner.
+   * - RV-4
+     - The threshold's mismatch sigma was 0.14 fC against 0.04 fC
+       budgeted, and device areas explained less than half of it.
+     - high
+     - The threshold run is split by block on copies with mm_ok = 0
+       outside one block, before resizing.
+     - ``make mismatch-split`` (table in the design notes); threshold row.
+   * - RV-5
+     - The constant-gm core's K of 4 on 4 um2 devices moves every gain it
+       sets by about 6 % at one sigma.
+     - high
+     - Sized from the split (design notes, section 6).
+     - ``make mismatch-split`` names the bias block's share; threshold row.
+   * - RV-6
+     - Jitter: the slope at tia_out was 21 mV/ns and the servo's output
+       gave a quarter of the noise power at s2.
+     - high
+     - Stage 1's input capacitance is 83 to 93 fF, the servo's share of
+       the noise power is 6 to 7 %, and the slope at tia_out at the s2
+       crossing is 46 to 74 mV/ns. The TIA's own load and input device
+       now set the noise, and the jitter row stays open.
+     - jitter row; the jitter bench prints the five largest sources, the
+       servo's share and the slope at tia_out.
+   * - RV-7
+     - The output inverter's gm at its trip point moves about tenfold over
+       process and supply, which moves the dynamic part of the firing
+       charge.
+     - medium
+     - Headers copied from the constant-gm core held the gm to 0.54 to
+       0.76 mS, but slowed the stage and spread A2 further, so the
+       self-biased inverters were kept and the case stays open.
+     - threshold_corners row; threshold and dcshift benches print the
+       dynamic part (qdyn_fc).
+   * - RV-8
+     - Power at tt left no margin in the plan.
+     - medium
+     - The TIA replica runs at 1/40. Power is 2.06 mW at tt.
+     - power row.
+   * - RV-9
+     - At ss_hot the servo sourced 1.2 uA against 2 uA.
+     - medium
+     - A smaller, degenerated output source and a weak-inversion pair: the
+       servo sinks 7.5 to 8.8 uA and sources 3.8 to 18.7 uA over the
+       corners, with the channel's servo margin at 60 deg or more.
+     - block_servo prints sink_ua and source_ua at every corner;
+       servo_phase_margin row; servo sign-off row.
+   * - RV-10
+     - Extraction can take the small margins of recovery and the servo
+       loop.
+     - medium
+     - Rows that extraction moves were checked for 20 % of spare on the
+       schematic before drawing; the shortfalls are listed in the design
+       notes with their causes.
+     - every row of signoff/pewtick.toml runs with the drawn cells
+       extracted.
+   * - RV-11
+     - The TIA replica is a feedback amplifier whose margin no bench
+       measured.
+     - medium
+     - A cap_cmim on the replica's output is its dominant pole.
+     - loop bench prints replica_pm_deg; replica_phase_margin row, at
+       least 50 deg at every corner.
+   * - RV-12
+     - The ladder takes a flat copy of iref, so Vp follows rppd's sheet
+       resistance by 10 % at wcs and bcs, which leaves 0.06 fC on each side
+       for the chain gain and the dynamic part.
+     - medium
+     - Not closed: the chain gain moves by more than that over the
+       corners.
+     - threshold_corners row.
