@@ -1,7 +1,7 @@
 Stage 1 gain on its own, biased by the bias block
 
 * ----------------------------------------------------------------------
-* disc_stage1_gain.sp    Low-frequency gain of disc_stage1
+* stage1_gain.sp    Low-frequency gain of disc_stage1
 * ----------------------------------------------------------------------
 
 .include cells/bias.spice

@@ -53,16 +53,17 @@ xm_casc_p  outp    casc    dp      vss  sg13_lv_nmos  w=32u   l=0.13u ng=8
 * ----------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------
-* The bleeds carry about 40 % of each branch current, so the output common
-* mode keeps the cascodes saturated at 1.08 V and 125 C, where the
-* constant-gm current is highest. The gain stays gm x R.
-* 8.1 kohm for a gain of 10 to 12 with the constant-gm pair
-xr_outn    vdd     outn    vss     rppd  w=1u  l=31u  b=0
+* The bleeds carry about half of each branch current, so the output
+* common mode keeps the cascodes saturated at 1.08 V and 125 C in both
+* the slow and the fast process, where the constant-gm current is highest.
+* The gain stays gm x R.
+* 8.9 kohm for a gain of 10 to 12 with the constant-gm pair
+xr_outn    vdd     outn    vss     rppd  w=1u  l=34u  b=0
 * matched to xr_outn
-xr_outp    vdd     outp    vss     rppd  w=1u  l=31u  b=0
-* 5x the PMOS reference, 30 uA at 27 C, long enough to stay well above R
-xm_bleed_n outn    cbp     vdd     vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2
+xr_outp    vdd     outp    vss     rppd  w=1u  l=34u  b=0
+* 7.5x the PMOS reference at its length, about 38 uA at 27 C
+xm_bleed_n outn    cbp     vdd     vdd  sg13_lv_pmos  w=15u   l=0.5u  ng=2
 * matched to xm_bleed_n
-xm_bleed_p outp    cbp     vdd     vdd  sg13_lv_pmos  w=10u   l=0.5u  ng=2
+xm_bleed_p outp    cbp     vdd     vdd  sg13_lv_pmos  w=15u   l=0.5u  ng=2
 
 .ends disc_stage1

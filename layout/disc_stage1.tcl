@@ -21,10 +21,10 @@ set sizes {
     xm_inn      {sg13_lv_nmos   56     0.3   14}
     xm_casc_n   {sg13_lv_nmos   32     0.13   8}
     xm_casc_p   {sg13_lv_nmos   32     0.13   8}
-    xr_outn     {rppd            1    31      1}
-    xr_outp     {rppd            1    31      1}
-    xm_bleed_n  {sg13_lv_pmos   10     0.5    2}
-    xm_bleed_p  {sg13_lv_pmos   10     0.5    2}
+    xr_outn     {rppd            1    34      1}
+    xr_outp     {rppd            1    34      1}
+    xm_bleed_n  {sg13_lv_pmos   15     0.5    2}
+    xm_bleed_p  {sg13_lv_pmos   15     0.5    2}
 }
 
 # trunks on metal3 at the right edge, left to right
@@ -323,12 +323,12 @@ set y [expr {$well_top + 1.5}]
 # ----------------------------------------------------------------------
 # Loads ABBA and cascode bias resistor
 # ----------------------------------------------------------------------
-# Each load is two 15.5 um bars in series, joined at the top. The bias
+# Each load is two 17 um bars in series, joined at the top. The bias
 # resistor is four bars in a snake, raised 1 um so that the loads' vdd
 # ends can pass under it.
 set x [expr {[centre bleed_a1] + 1.2 - 0.5}]
 foreach unit {load_a2 load_b2 load_b1 load_a1} device {xr_outn xr_outp xr_outp xr_outn} {
-    place $unit $device 15.5 $x $y
+    place $unit $device 17 $x $y
     set x [expr {$x + 2.4}]
 }
 set x [expr {$x + 0.5}]
