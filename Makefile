@@ -11,7 +11,7 @@ BLOCKS  := benches/blocks.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all channel test gain blocks mismatch-split servo-removed layout layout-png clean
+.PHONY: all channel test gain blocks crossed mismatch-split servo-removed layout layout-png clean
 
 # main benches at the typical corner
 # One signoff call runs all three, prints every row and exits non-zero
@@ -35,6 +35,13 @@ blocks: layout
 	for bench in block_tia block_disc block_servo block_ladder block_bias; do \
 	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner tt || exit 1; \
 	done
+
+# block benches and the function bench at the crossed corners
+# Not a sign-off. One signoff call prints every figure and every row, and
+# exits non-zero at the end when a row missed.
+crossed:
+	$(SIGNOFF) sim benches/crossed.toml block_tia block_disc stage1_gain block_servo \
+	    block_ladder block_bias function -j $(CORES)
 
 # threshold mismatch by block, 20 samples at tt and 125 C
 mismatch-split: layout
