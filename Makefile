@@ -37,11 +37,18 @@ blocks: layout
 	done
 
 # block benches and the function bench at the crossed corners
-# Not a sign-off. One signoff call prints every figure and every row, and
-# exits non-zero at the end when a row missed.
+# Not a sign-off. signoff prints every row met or missed and exits
+# non-zero when one missed, but cuts a long list of figures short, so
+# every run's figures are printed again from its log before that status.
 crossed:
+	@status=0; \
 	$(SIGNOFF) sim benches/crossed.toml block_tia block_disc stage1_gain block_servo \
-	    block_ladder block_bias function -j $(CORES)
+	    block_ladder block_bias function -j $(CORES) --out build/crossed || status=$$?; \
+	for log in build/crossed/spec/*/*/run.log; do \
+	    run=$${log#build/crossed/spec/}; \
+	    echo "$${run%/run.log}: $$(sed -n 's/^\([a-z0-9_]*\) *= *\([-+0-9.e]*\).*$$/\1=\2/p' $$log | paste -sd' ')"; \
+	done; \
+	exit $$status
 
 # threshold mismatch by block, 20 samples at tt and 125 C
 mismatch-split: layout
