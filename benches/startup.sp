@@ -30,9 +30,9 @@ let settle_us = settled*1e6
 meas tran s2_end     find v(xchan.s2)             at=89u
 meas tran target_end find v(xchan.xcore.vtarget)  at=89u
 let s2_error_mv = abs(s2_end - target_end)*1e3
-* core current from the drop on its 11.9 kohm nominal resistor
+* core current from the drop on its 15.7 kohm nominal resistor
 meas tran core_end   find v(xchan.xcore.xbias.core_r)  at=89u
-let core_ua = core_end/11.9e3*1e6
+let core_ua = core_end/15.7e3*1e6
 let half = v(vdd)[length(outside)-1]/2
 meas tran out_before find v(out) at=89.9u
 meas tran out_peak   max  v(out) from=90u to=95u

@@ -25,12 +25,12 @@ xmp_pref_c    pref     casc_p   pref_p   vdd   sg13_lv_pmos w=4u   l=0.5u ng=2
 * nmos cascode bias current, 2 uA from the core
 * The nmos cascode bias is fed from the core, because a feed from the iref
 * mirrors would pass through the cascodes it biases and could stay off.
-xmp_cn        casc_n   core_p   vdd      vdd   sg13_lv_pmos w=1.6u l=1u
+xmp_cn        casc_n   core_p   vdd      vdd   sg13_lv_pmos w=6.4u l=2u   ng=2
 * Two short diodes in series track the core diode, so that the constant-gm
 * sinks see the core diode's drain voltage at every corner, which their
 * drain-induced barrier lowering needs.
 * lower diode, a little below the core diode's density
-xmn_cn_low    casc_mid casc_mid vss      vss   sg13_lv_nmos w=8u   l=0.5u ng=2
+xmn_cn_low    casc_mid casc_mid vss      vss   sg13_lv_nmos w=16u  l=1u   ng=4
 * upper diode, at the cascodes' density
 xmn_cn_high   casc_n   casc_n   casc_mid vss   sg13_lv_nmos w=1.6u l=0.5u
 
@@ -43,17 +43,17 @@ xmp_cp        casc_p   casc_p   vdd      vdd   sg13_lv_pmos w=1u   l=3u
 * Constant-gm core
 * ----------------------------------------------------------------------
 
-* core diode, short and wide so that it runs in weak inversion
-xmn_core1     core_n   core_n   vss      vss   sg13_lv_nmos w=8u   l=0.5u ng=2
-* four times the core diode, source on the resistor
-xmn_core2     core_p   core_n   core_r   vss   sg13_lv_nmos w=32u  l=0.5u ng=8
+* core diode, wide so that it runs in weak inversion, 16 um2 for matching
+xmn_core1     core_n   core_n   vss      vss   sg13_lv_nmos w=16u  l=1u   ng=4
+* eight times the core diode, source on the resistor
+xmn_core2     core_p   core_n   core_r   vss   sg13_lv_nmos w=128u l=1u   ng=32
 * sets the core current and the gm of every device it biases
-xr_core       core_r   vss      vss            rppd         w=1u   l=46u  b=0
+xr_core       core_r   vss      vss            rppd         w=1u   l=60u  b=0
 
-* core pmos pair, long for matching to the stage tail copies
-xmp_core1     core_a   core_p   vdd      vdd   sg13_lv_pmos w=4u   l=1u
+* core pmos pair, 32 um2 each for matching to the stage tail copies
+xmp_core1     core_a   core_p   vdd      vdd   sg13_lv_pmos w=16u  l=2u   ng=4
 * matched to xmp_core1
-xmp_core2     core_b   core_p   vdd      vdd   sg13_lv_pmos w=4u   l=1u
+xmp_core2     core_b   core_p   vdd      vdd   sg13_lv_pmos w=16u  l=2u   ng=4
 * core pmos cascodes keep the pair at equal drain voltage over the supply range
 xmp_core1_c   core_n   casc_p   core_a   vdd   sg13_lv_pmos w=4u   l=0.5u
 * matched to xmp_core1_c
@@ -77,17 +77,17 @@ xmn_kick      core_p   start    core_n   vss   sg13_lv_nmos w=0.5u l=0.5u
 * ----------------------------------------------------------------------
 
 * tia sink, four core diodes
-xmn_tia       tia_m    core_n   vss      vss   sg13_lv_nmos w=32u  l=0.5u ng=8
+xmn_tia       tia_m    core_n   vss      vss   sg13_lv_nmos w=64u  l=1u   ng=16
 * tia sink cascode
 xmn_tia_c     ib_tia   casc_n   tia_m    vss   sg13_lv_nmos w=16u  l=0.5u ng=4
 
 * stage 1 source, two core pmos
-xmp_s1        s1_m     core_p   vdd      vdd   sg13_lv_pmos w=8u   l=1u   ng=2
+xmp_s1        s1_m     core_p   vdd      vdd   sg13_lv_pmos w=32u  l=2u   ng=8
 * stage 1 source cascode
 xmp_s1_c      ib_s1    casc_p   s1_m     vdd   sg13_lv_pmos w=8u   l=0.5u ng=2
 
 * stage 2 source, two core pmos
-xmp_s2        s2_m     core_p   vdd      vdd   sg13_lv_pmos w=8u   l=1u   ng=2
+xmp_s2        s2_m     core_p   vdd      vdd   sg13_lv_pmos w=32u  l=2u   ng=8
 * stage 2 source cascode
 xmp_s2_c      ib_s2    casc_p   s2_m     vdd   sg13_lv_pmos w=8u   l=0.5u ng=2
 
