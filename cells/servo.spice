@@ -27,16 +27,35 @@ xmn_tail      tail        tail_ref    vss         vss  sg13_lv_nmos w=0.5u l=8u 
 * sink reference diode, one finger of the sink
 xmn_ref       sink_ref    sink_ref    ref_bottom  vss  sg13_lv_nmos w=4u   l=0.5u ng=1
 * 72 kohm, twice the sink's, 0.29 V drop
-xr_ref        ref_bottom  vss         vss              rppd         w=0.5u l=138u b=0
+* Drawn as four 34.5 um bars in series (138 um in all), so that the
+* bar ends add to it as they do in the layout.
+xr_ref1       ref_bottom  ref_1       vss              rppd         w=0.5u l=34.5u b=0
+xr_ref2       ref_1       ref_2       vss              rppd         w=0.5u l=34.5u b=0
+xr_ref3       ref_2       ref_3       vss              rppd         w=0.5u l=34.5u b=0
+xr_ref4       ref_3       vss         vss              rppd         w=0.5u l=34.5u b=0
 
 * sink gate filter
 * The reference branch is not degenerated on its PMOS side, so its noise
 * is held off the sink gate above 400 kHz, where the servo loop no longer
 * takes it out.
-* 200 kohm
-xr_filter     sink_ref    sink_gate   vss              rppd         w=0.5u l=385u b=0
-* 2 pF
-xc_filter     sink_gate   vss         cap_cmim w=36.5u l=36.5u
+* 200 kohm, ten 38.5 um bars in series (385 um in all)
+xr_filter1    sink_ref    filter_1    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter2    filter_1    filter_2    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter3    filter_2    filter_3    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter4    filter_3    filter_4    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter5    filter_4    filter_5    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter6    filter_5    filter_6    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter7    filter_6    filter_7    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter8    filter_7    filter_8    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter9    filter_8    filter_9    vss              rppd         w=0.5u l=38.5u b=0
+xr_filter10   filter_9    sink_gate   vss              rppd         w=0.5u l=38.5u b=0
+* 2 pF, four equal units in parallel
+* A 36.5 um square is past the generator's 30 um limit. Each unit is
+* 18.225 um square, which keeps the total with the perimeter term.
+xc_filter1    sink_gate   vss         cap_cmim w=18.225u l=18.225u
+xc_filter2    sink_gate   vss         cap_cmim w=18.225u l=18.225u
+xc_filter3    sink_gate   vss         cap_cmim w=18.225u l=18.225u
+xc_filter4    sink_gate   vss         cap_cmim w=18.225u l=18.225u
 
 * ----------------------------------------------------------------------
 * Integrating OTA
@@ -61,7 +80,17 @@ xmp_load_o    vc          ota_d       vdd         vdd  sg13_lv_pmos w=0.5u l=9u
 * The integrator returns to vdd, like the source of the output device it
 * drives, so that supply ripple does not move the output current.
 * 6 pF, sets the slew rate with the tail
-xc_int        vc          vdd         cap_cmim w=63.2u l=63.2u
+* Nine equal units of 21.03 um square in parallel, the same total as
+* one 63.2 um square with the perimeter term.
+xc_int1       vc          vdd         cap_cmim w=21.03u l=21.03u
+xc_int2       vc          vdd         cap_cmim w=21.03u l=21.03u
+xc_int3       vc          vdd         cap_cmim w=21.03u l=21.03u
+xc_int4       vc          vdd         cap_cmim w=21.03u l=21.03u
+xc_int5       vc          vdd         cap_cmim w=21.03u l=21.03u
+xc_int6       vc          vdd         cap_cmim w=21.03u l=21.03u
+xc_int7       vc          vdd         cap_cmim w=21.03u l=21.03u
+xc_int8       vc          vdd         cap_cmim w=21.03u l=21.03u
+xc_int9       vc          vdd         cap_cmim w=21.03u l=21.03u
 
 * ----------------------------------------------------------------------
 * Current output
@@ -74,10 +103,13 @@ xc_int        vc          vdd         cap_cmim w=63.2u l=63.2u
 * variable source, weak inversion at 10 uA
 xmp_out       iout        vc          source_top  vdd  sg13_lv_pmos w=48u  l=0.2u ng=8
 * 19 kohm, the most that leaves 2 uA of source at 0.75 V and 1.08 V
-xr_source     vdd         source_top  vss              rppd         w=1u   l=72u  b=0
+* two 36 um bars in series (72 um in all)
+xr_source1    vdd         source_mid  vss              rppd         w=1u   l=36u  b=0
+xr_source2    source_mid  source_top  vss              rppd         w=1u   l=36u  b=0
 * fixed opposing sink, 8 uA
 xmn_sink      iout        sink_gate   sink_bottom vss  sg13_lv_nmos w=8u   l=0.5u ng=2
-* 36 kohm, 0.29 V drop
-xr_sink       sink_bottom vss         vss              rppd         w=0.5u l=69u  b=0
+* 36 kohm, 0.29 V drop, two 34.5 um bars in series (69 um in all)
+xr_sink1      sink_bottom sink_mid    vss              rppd         w=0.5u l=34.5u b=0
+xr_sink2      sink_mid    vss         vss              rppd         w=0.5u l=34.5u b=0
 
 .ends servo
