@@ -1,0 +1,519 @@
+# ----------------------------------------------------------------------
+# servo.tcl    Drawn baseline servo
+# ----------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# ----------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------
+# w and l in um as in the schematic; w is the total over ng fingers.
+# An rppd is checked on its length over its series bars, a cap_cmim on
+# its count of equal units.
+set sizes {
+    xmn_bias      {sg13_lv_nmos    5       2       5}
+    xmn_fixed     {sg13_lv_nmos    2       2       2}
+    xmp_fixed     {sg13_lv_pmos    4       4       4}
+    xmp_copy      {sg13_lv_pmos    4       4       4}
+    xmp_tail_ref  {sg13_lv_pmos    1       4       1}
+    xmn_tail_ref  {sg13_lv_nmos    3       8       6}
+    xmn_tail      {sg13_lv_nmos    0.5     8       1}
+    xmn_ref       {sg13_lv_nmos    4       0.5     1}
+    xr_ref        {rppd            0.5   138       1}
+    xr_filter     {rppd            0.5   385       1}
+    xc_filter     {cap_cmim       18.225  18.225   4}
+    xr_input      {rppd            0.5    38       1}
+    xmn_target    {sg13_lv_nmos    2.5    20       1}
+    xmn_sense     {sg13_lv_nmos    2.5    20       1}
+    xmp_load_d    {sg13_lv_pmos    0.5     9       1}
+    xmp_load_o    {sg13_lv_pmos    0.5     9       1}
+    xc_int        {cap_cmim       21.03   21.03    9}
+    xmp_out       {sg13_lv_pmos   48       0.2     8}
+    xr_source     {rppd            1      72       1}
+    xmn_sink      {sg13_lv_nmos    8       0.5     2}
+    xr_sink       {rppd            0.5    69       1}
+}
+
+# trunks on metal3 between the core and the capacitors, left to right
+set trunks {ib fixed tail_ref tail sink_ref ref_bottom sink_bottom iout source_top s2 s2_slow vtarget sink_gate vss vdd vc}
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+proc um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# one cut, low enough to fit a gate strip
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
+}
+
+# One unit of a device: count fingers of a MOS, count um of an rppd bar,
+# or one cap_cmim. A flipped MOS has its source stripe on the right.
+proc place {unit device count x y {flip 0}} {
+    global sizes geometry placed
+    lassign [dict get $sizes $device] type w l ng
+    box values [um $x] [um $y] [um $x] [um $y]
+    switch $type {
+        rppd {
+            magic::gencell sg13g2::rppd $unit w $w l $count bar 0 guard 0
+            set finger $w
+        }
+        cap_cmim {
+            magic::gencell sg13g2::cap_cmim $unit w $w l $l
+            set finger $w
+        }
+        default {
+            set finger [expr {double($w) / $ng}]
+            magic::gencell sg13g2::$type $unit w $finger l $l nf $count \
+                conn_gates 1 guard 0 viasrc -40 viadrn +40 viagate 0
+        }
+    }
+    if {![dict exists $placed $device]} {
+        dict set placed $device 0
+    }
+    dict set placed $device [expr {[dict get $placed $device] + $count}]
+    select cell $unit
+    if {$flip} {
+        sideways
+    }
+    lassign [box values] x0 y0 x1 y1
+    dict set geometry $unit [list $x0 $y0 $x1 $y1 $finger [string match *pmos $type] $l $count $flip]
+    if {[string match sg13_* $type]} {
+        # Narrow fingers take their gate through the diode or a neighbour,
+        # so they get no via row where their source leads cross the strip.
+        gate $unit gate [expr {$finger >= 2}]
+        gate $unit top 0
+    }
+    return $x1
+}
+
+# Metal2 band of a unit: gate strips, source and drain straps, resistor ends.
+# The straps are kept narrow, because each one crosses the other terminal's
+# stripes. They need fingers of 2 um or more.
+proc band {unit kind} {
+    global geometry
+    lassign [dict get $geometry $unit] x0 y0 x1 y1 finger
+    switch $kind {
+        gate   {return [list [expr {$y0 + 0.04}] [expr {$y0 + 0.26}]]}
+        source {return [list [expr {$y0 + 0.67}] [expr {$y0 + 1.07}]]}
+        drain  {return [list [expr {$y0 + $finger - 0.33}] [expr {$y0 + $finger + 0.07}]]}
+        top    {return [list [expr {$y0 + $finger + 0.48}] [expr {$y0 + $finger + 0.70}]]}
+        low    {return [list [expr {$y0 + 0.005}] [expr {$y0 + 0.375}]]}
+        high   {return [list [expr {$y1 - 0.375}] [expr {$y1 - 0.005}]]}
+    }
+}
+
+# The generator leaves the gate strips in narrow metal1, so they are
+# widened, with a via row to metal2 where one is wanted.
+proc gate {unit kind cut} {
+    global geometry
+    lassign [dict get $geometry $unit] x0 y0 x1 y1 finger pmos
+    lassign [band $unit $kind] ya yb
+    set inset [expr {$pmos ? 0.46 : 0.15}]
+    rect m1 [expr {$x0 + $inset}] $ya [expr {$x1 - $inset}] $yb
+    if {$cut} {
+        rect via1 [expr {$x0 + $inset + 0.05}] $ya [expr {$x1 - $inset - 0.05}] $yb
+    }
+}
+
+# metal2 strap across a unit; gives its centre line
+proc strap {unit kind} {
+    lassign [band $unit $kind] y0 y1
+    rect m2 [left $unit] $y0 [right $unit] $y1
+    return [expr {($y0 + $y1) / 2}]
+}
+
+proc left {unit}   {global geometry; lindex [dict get $geometry $unit] 0}
+proc bottom {unit} {global geometry; lindex [dict get $geometry $unit] 1}
+proc right {unit}  {global geometry; lindex [dict get $geometry $unit] 2}
+proc top {unit}    {global geometry; lindex [dict get $geometry $unit] 3}
+proc centre {unit} {expr {([left $unit] + [right $unit]) / 2}}
+
+# centre lines of the source or drain stripes of a MOS unit
+proc stripes {unit kind} {
+    global geometry
+    lassign [dict get $geometry $unit] x0 y0 x1 y1 finger pmos l count flip
+    set first [expr {$x0 + ($pmos ? 0.46 : 0.15)}]
+    set xs {}
+    for {set i [expr {$kind eq "source" ? 0 : 1}]} {$i <= $count} {incr i 2} {
+        set x [expr {$first + $i * ($l + 0.38)}]
+        lappend xs [expr {$flip ? $x0 + $x1 - $x : $x}]
+    }
+    return $xs
+}
+
+# Narrow fingers: the source stripes are led down in metal2 to the tap
+# strip below the row, the drain stripes up to a lane above it. A diode
+# also drops its drain stripes onto its own gate strip.
+proc sources {unit y} {
+    global geometry
+    lassign [dict get $geometry $unit] x0 y0 x1 y1 finger
+    foreach x [stripes $unit source] {
+        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y0 + 0.37 + $finger / 2}]
+    }
+}
+
+proc drains {unit y diode} {
+    global geometry
+    lassign [dict get $geometry $unit] x0 y0 x1 y1 finger
+    set from [expr {$diode ? $y0 + 0.04 : $y0 + 0.37 + $finger / 2}]
+    foreach x [stripes $unit drain] {
+        rect m2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $y
+        if {$diode} {
+            rect m1 [expr {$x - 0.2}] [expr {$y0 + 0.04}] [expr {$x + 0.2}] [expr {$y0 + 0.26}]
+            rect via1 [expr {$x - 0.15}] [expr {$y0 + 0.04}] [expr {$x + 0.15}] [expr {$y0 + 0.26}]
+        }
+    }
+    return [lindex [stripes $unit drain] 0]
+}
+
+# metal1 between the gate strips of two neighbouring units
+proc link {first second} {
+    lassign [band $first gate] ya yb
+    rect m1 [expr {[right $first] - 0.5}] $ya [expr {[left $second] + 0.5}] $yb
+}
+
+# metal3 from one metal2 band to another at x
+proc stub {x ya yb} {
+    via via2 $x $ya
+    via via2 $x $yb
+    rect m3 [expr {$x - 0.15}] [expr {min($ya, $yb)}] [expr {$x + 0.15}] [expr {max($ya, $yb)}]
+}
+
+# metal2 from x along a band to the net's trunk
+proc tie {net x band} {
+    global trunk reach
+    lassign $band y0 y1
+    set xt [dict get $trunk $net]
+    rect m2 $x $y0 [expr {$xt + 0.15}] $y1
+    via via2 $xt [expr {($y0 + $y1) / 2}]
+    dict lappend reach $net $y0 $y1
+}
+
+# metal2 up to metal4
+proc stack {x y} {
+    via via2 $x $y
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via3 $x $y
+}
+
+# metal4 between two metal2 bands at the same height, over whatever lies between
+proc over {x0 x1 y} {
+    stack $x0 $y
+    stack $x1 $y
+    rect m4 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.15}]
+}
+
+# metal4 from a metal2 band at x to the net's trunk
+proc jump {net x y} {
+    global trunk reach
+    set xt [dict get $trunk $net]
+    stack $x $y
+    via via3 $xt $y
+    rect m4 [expr {min($x, $xt) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $xt) + 0.15}] [expr {$y + 0.15}]
+    dict lappend reach $net [expr {$y - 0.15}] [expr {$y + 0.15}]
+}
+
+# metal2 across the ends of two neighbouring units
+proc bridge {first second kind} {
+    lassign [band $first $kind] y0 y1
+    rect m2 [left $first] $y0 [right $second] $y1
+}
+
+# substrate or well tap strip with metal2 over it
+proc tap {kind x0 x1 y} {
+    set diffusion [dict get {psc psd nsc nsd} $kind]
+    rect $kind $x0 $y $x1 [expr {$y + 0.3}]
+    rect $diffusion [expr {$x0 - 0.07}] [expr {$y - 0.07}] [expr {$x1 + 0.07}] [expr {$y + 0.37}]
+    rect via1 $x0 $y $x1 [expr {$y + 0.3}]
+    return [list $y [expr {$y + 0.3}]]
+}
+
+proc pin {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# Capacitor array of abutted units. The bottom plates merge in metal5,
+# and one topmetal1 sheet joins the top plates, because the 1.6 um gap
+# between neighbouring top plates is under the topmetal1 spacing. The
+# sheet overhangs the units' own plates by 0.1 um to leave no notch.
+proc capacitors {name device side x y} {
+    global sizes
+    set pitch [expr {[lindex [dict get $sizes $device] 1] + 1.2}]
+    for {set row 0} {$row < $side} {incr row} {
+        for {set column 0} {$column < $side} {incr column} {
+            place ${name}_${row}_${column} $device 1 [expr {$x + $column * $pitch}] [expr {$y + $row * $pitch}]
+        }
+    }
+    set far [expr {$side * $pitch - 0.7}]
+    rect m6 [expr {$x + 0.7}] [expr {$y + 0.7}] [expr {$x + $far}] [expr {$y + $far}]
+    return [expr {$y + $side * $pitch}]
+}
+
+# metal4 from a metal5 shape at x to the net's trunk
+proc drop {net x y} {
+    global trunk reach
+    set xt [dict get $trunk $net]
+    via via4 $x $y
+    via via3 $xt $y
+    rect m4 [expr {$xt - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    dict lappend reach $net [expr {$y - 0.15}] [expr {$y + 0.15}]
+}
+
+# Plates to their trunks: the bottom plate through a metal5 tab at y, the
+# top plate through a topmetal1 tongue onto a metal5 island 5 um higher.
+proc plates {x y bottom top} {
+    rect m5 [expr {$x - 3.0}] $y [expr {$x + 0.1}] [expr {$y + 1.0}]
+    drop $bottom [expr {$x - 2.5}] [expr {$y + 0.5}]
+    set yt [expr {$y + 5.0}]
+    rect m6 [expr {$x - 6.5}] $yt [expr {$x + 2.0}] [expr {$yt + 2.5}]
+    rect m5 [expr {$x - 9.0}] $yt [expr {$x - 3.5}] [expr {$yt + 2.5}]
+    rect via5 [expr {$x - 6.0}] [expr {$yt + 0.5}] [expr {$x - 4.0}] [expr {$yt + 2.0}]
+    drop $top [expr {$x - 8.3}] [expr {$yt + 1.25}]
+}
+
+# ----------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------
+cellname create servo
+load servo
+set geometry [dict create]
+set placed [dict create]
+set reach [dict create]
+set gap 0.6
+set core 46.0
+set trunk [dict create]
+foreach net $trunks {
+    dict set trunk $net [expr {$core + 1.5 + [lsearch $trunks $net] * 1.0}]
+}
+set caps [expr {[dict get $trunk vc] + 12.0}]
+
+# ----------------------------------------------------------------------
+# Resistor bank
+# ----------------------------------------------------------------------
+# Every terminal is led down in metal3 to a bus under the bank. The
+# reference and sink bars are interleaved as R R S S R R, so the 2:1 ratio
+# that sets the sink current has a common centroid.
+set buses {sink_ref sink_gate ref_bottom sink_bottom vdd source_top s2}
+set vss_band [tap psc 0 30 0]
+tie vss 0 $vss_band
+set bus [dict create]
+foreach net $buses {
+    dict set bus $net [expr {0.9 + [lsearch $buses $net] * 0.6}]
+}
+set y 5.4
+set x 1.0
+for {set i 1} {$i <= 10} {incr i} {
+    set x [expr {[place filter$i xr_filter 38.5 $x $y] + 1.0}]
+}
+foreach unit {ref1 ref2 sink1 sink2 ref3 ref4} {
+    set device [expr {[string match ref* $unit] ? "xr_ref" : "xr_sink"}]
+    set x [expr {[place $unit $device 34.5 $x $y] + 1.0}]
+}
+foreach unit {source1 source2} {
+    set x [expr {[place $unit xr_source 36 $x $y] + 1.0}]
+}
+place input xr_input 38 $x $y
+
+for {set i 1} {$i < 10} {incr i} {
+    bridge filter$i filter[expr {$i + 1}] [expr {$i % 2 ? "high" : "low"}]
+}
+bridge ref1 ref2 high
+bridge ref3 ref4 high
+bridge sink1 sink2 high
+bridge source1 source2 high
+over [centre ref2] [centre ref3] [strap ref2 low]
+strap ref3 low
+foreach {unit net} {filter1 sink_ref filter10 sink_gate ref1 ref_bottom sink1 sink_bottom source1 vdd source2 source_top input s2} {
+    set y_bus [dict get $bus $net]
+    stub [centre $unit] [strap $unit low] $y_bus
+    dict set start $net [centre $unit]
+}
+foreach net $buses {
+    tie $net [expr {[dict get $start $net] - 0.15}] [list [expr {[dict get $bus $net] - 0.15}] [expr {[dict get $bus $net] + 0.15}]]
+}
+foreach unit {ref4 sink2} {
+    stub [centre $unit] [strap $unit low] [expr {[lindex $vss_band 0] + 0.15}]
+}
+tie s2_slow [left input] [band input high]
+set y [expr {[top filter1] + 1.5}]
+
+# ----------------------------------------------------------------------
+# Sink and its reference diode
+# ----------------------------------------------------------------------
+tie vss 0 [tap psc 0 $core $y]
+set y [expr {$y + 0.9}]
+place ref xmn_ref 1 3.0 $y
+place sink xmn_sink 2 [expr {[right ref] + 2.0}] $y
+foreach kind {gate drain} {
+    lassign [band ref $kind] ya yb
+    rect m2 [expr {[left ref] - 1.5}] $ya [right ref] $yb
+}
+stub [expr {[left ref] - 1.2}] [expr {[lindex [band ref gate] 0] + 0.11}] [expr {[lindex [band ref drain] 1] - 0.2}]
+jump sink_ref [centre ref] [expr {([lindex [band ref drain] 0] + [lindex [band ref drain] 1]) / 2}]
+jump ref_bottom [centre ref] [strap ref source]
+tie sink_gate [left sink] [band sink gate]
+tie sink_bottom [left sink] [band sink source]
+tie iout [left sink] [band sink drain]
+set y [expr {[top sink] + 1.5}]
+
+# ----------------------------------------------------------------------
+# Output source
+# ----------------------------------------------------------------------
+set well_bottom $y
+set y [expr {$y + 0.6}]
+tie vdd 2.0 [tap nsc 2.0 12.0 $y]
+set y [expr {$y + 0.9}]
+place out xmp_out 8 3.0 $y
+tie vc [left out] [band out gate]
+tie source_top [left out] [band out source]
+tie iout [left out] [band out drain]
+rect nwell 1.4 $well_bottom 12.6 [expr {[top out] + 0.4}]
+set y [expr {[top out] + 1.9}]
+
+# ----------------------------------------------------------------------
+# Bias mirror and tail
+# ----------------------------------------------------------------------
+# Each row is tapped below, where the sources land, and each drain has a
+# lane above, the leftmost highest, so no lane crosses another unit's
+# drain lead.
+foreach {row devices} {
+    bias  {xmn_bias 5 ib xmn_fixed 2 fixed}
+    tail  {xmn_tail_ref 3 tail_ref xmn_tail 1 tail}
+    spare {xmn_tail_ref 3 tail_ref}
+} {
+    set tap_band [tap psc 0 $core $y]
+    tie vss 0 $tap_band
+    set y [expr {$y + 0.9}]
+    set x 2.0
+    set units {}
+    foreach {device count net} $devices {
+        set unit ${row}_[expr {[llength $units] / 2}]
+        set x [expr {[place $unit $device $count $x $y] + $gap}]
+        lappend units $unit $net
+    }
+    set lane [expr {[top $unit] + 0.3 + ([llength $units] / 2 - 1) * 0.6}]
+    foreach {unit net} $units {
+        sources $unit [lindex $tap_band 0]
+        set xd [drains $unit [expr {$lane + 0.3}] [expr {$unit eq [lindex $units 0]}]]
+        tie $net [expr {$xd - 0.1}] [list $lane [expr {$lane + 0.3}]]
+        set lane [expr {$lane - 0.6}]
+    }
+    foreach {first -} [lrange $units 0 end-2] {second -} [lrange $units 2 end] {
+        link $first $second
+    }
+    set y [expr {[top [lindex $units 0]] + 0.3 + [llength $units] / 2 * 0.6 + 0.6}]
+}
+
+# ----------------------------------------------------------------------
+# PMOS mirror
+# ----------------------------------------------------------------------
+set well_bottom [expr {$y + 0.9}]
+set y [expr {$well_bottom + 0.6}]
+set tap_band [tap nsc 2.0 [expr {$core - 1.0}] $y]
+tie vdd 2.0 $tap_band
+set y [expr {$y + 0.9}]
+set x 2.0
+foreach unit {fixed copy tail_ref} device {xmp_fixed xmp_copy xmp_tail_ref} count {4 4 1} {
+    set x [expr {[place $unit $device $count $x $y] + $gap}]
+}
+set lane [expr {[top fixed] + 0.3 + 2 * 0.6}]
+foreach unit {fixed copy tail_ref} net {fixed sink_ref tail_ref} {
+    sources $unit [lindex $tap_band 0]
+    set xd [drains $unit [expr {$lane + 0.3}] [expr {$unit eq "fixed"}]]
+    tie $net [expr {$xd - 0.1}] [list $lane [expr {$lane + 0.3}]]
+    set lane [expr {$lane - 0.6}]
+}
+link fixed copy
+link copy tail_ref
+rect nwell 1.4 $well_bottom [expr {$core - 0.4}] [expr {[top fixed] + 0.4}]
+set y [expr {[top fixed] + 0.3 + 3 * 0.6 + 1.5}]
+
+# ----------------------------------------------------------------------
+# Input pair, mirrored about its shared source
+# ----------------------------------------------------------------------
+# One finger each leaves no common centroid, so the pair and the mirror
+# above it are mirror images about one axis, far from the output source.
+tie vss 0 [tap psc 0 $core $y]
+set y [expr {$y + 0.9}]
+set axis [expr {$core / 2}]
+place target xmn_target 1 [expr {$axis - 0.3 - 20.68}] $y 1
+place sense xmn_sense 1 [expr {$axis + 0.3}] $y
+bridge target sense source
+tie tail [left target] [band target source]
+strap target gate
+jump vtarget [expr {[left target] + 3.0}] [expr {([lindex [band target gate] 0] + [lindex [band target gate] 1]) / 2}]
+tie s2_slow [left sense] [band sense gate]
+set ota_d [strap target drain]
+tie vc [left sense] [band sense drain]
+set y [expr {[top target] + 1.5}]
+
+# ----------------------------------------------------------------------
+# Mirror load
+# ----------------------------------------------------------------------
+set well_bottom $y
+set y [expr {$y + 0.6}]
+set tap_band [tap nsc [expr {$axis - 12.0}] [expr {$axis + 12.0}] $y]
+tie vdd [expr {$axis - 12.0}] $tap_band
+set y [expr {$y + 0.9}]
+place load_d xmp_load_d 1 [expr {$axis - 0.3 - 10.3}] $y 1
+place load_o xmp_load_o 1 [expr {$axis + 0.3}] $y
+link load_d load_o
+set lane [expr {[top load_d] + 0.3}]
+foreach unit {load_d load_o} {
+    sources $unit [lindex $tap_band 0]
+}
+set xd [drains load_d [expr {$lane + 0.3}] 1]
+rect m2 [expr {$xd - 0.15}] $lane [expr {$xd + 0.15}] [expr {$lane + 0.3}]
+stub $xd $ota_d [expr {$lane + 0.15}]
+set xd [drains load_o [expr {$lane + 0.3}] 0]
+tie vc [expr {$xd - 0.1}] [list $lane [expr {$lane + 0.3}]]
+rect nwell [expr {$axis - 12.6}] $well_bottom [expr {$axis + 12.6}] [expr {[top load_d] + 0.4}]
+set core_top [expr {$lane + 1.0}]
+
+# ----------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------
+set y [capacitors filter xc_filter 2 $caps 0]
+plates $caps 1.0 vss sink_gate
+capacitors int xc_int 3 $caps [expr {$y + 2.0}]
+plates $caps [expr {$y + 3.0}] vdd vc
+
+# ----------------------------------------------------------------------
+# Trunks and pins
+# ----------------------------------------------------------------------
+foreach net $trunks {
+    set xt [dict get $trunk $net]
+    set ys [lsort -real [dict get $reach $net]]
+    rect m3 [expr {$xt - 0.25}] [lindex $ys 0] [expr {$xt + 0.25}] [lindex $ys end]
+}
+foreach net {s2 vtarget vc iout ib vdd vss} {
+    pin $net m3 [dict get $trunk $net] [lindex [lsort -real [dict get $reach $net]] end-1]
+}
+
+# ----------------------------------------------------------------------
+# Size check and output
+# ----------------------------------------------------------------------
+# Every device must be drawn with exactly its fingers, its length for an
+# rppd, or its units for a cap_cmim.
+foreach {device size} $sizes {
+    lassign $size type w l ng
+    set wanted [expr {$type eq "rppd" ? $l : $ng}]
+    if {![dict exists $placed $device] || abs([dict get $placed $device] - $wanted) > 1e-6} {
+        puts stderr "servo: $device drawn with [expr {[dict exists $placed $device] ? [dict get $placed $device] : 0}] of $wanted"
+        exit 1
+    }
+}
+select top cell
+file mkdir [file join $root build gds]
+gds write [file join $root build gds servo.gds]
+quit -noprompt
