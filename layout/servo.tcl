@@ -35,7 +35,9 @@ set sizes {
 }
 
 # trunks on metal3 between the core and the capacitors, left to right
-set trunks {ib fixed tail_ref tail sink_ref ref_bottom sink_bottom iout source_top s2 s2_slow vtarget sink_gate vss vdd vc}
+# s2 is kept clear of source_top, sink_bottom and iout, because a few fF
+# from s2 into the output source closes a second loop around the channel.
+set trunks {s2 ib fixed tail_ref tail sink_ref ref_bottom sink_bottom iout source_top sink_gate vtarget s2_slow vss vdd vc}
 
 # ----------------------------------------------------------------------
 # Helpers
@@ -45,7 +47,7 @@ proc um {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -128,6 +130,13 @@ proc strap {unit kind} {
     lassign [band $unit $kind] y0 y1
     rect m2 [left $unit] $y0 [right $unit] $y1
     return [expr {($y0 + $y1) / 2}]
+}
+
+# drawn width of a MOS unit before it is placed
+proc width {device count} {
+    global sizes
+    lassign [dict get $sizes $device] type w l
+    expr {$count * ($l + 0.38) + ($type eq "sg13_lv_pmos" ? 0.92 : 0.3)}
 }
 
 proc left {unit}   {global geometry; lindex [dict get $geometry $unit] 0}
@@ -256,7 +265,6 @@ proc capacitors {name device side x y} {
     }
     set far [expr {$side * $pitch - 0.7}]
     rect m6 [expr {$x + 0.7}] [expr {$y + 0.7}] [expr {$x + $far}] [expr {$y + $far}]
-    return [expr {$y + $side * $pitch}]
 }
 
 # metal4 from a metal5 shape at x to the net's trunk
@@ -265,20 +273,21 @@ proc drop {net x y} {
     set xt [dict get $trunk $net]
     via via4 $x $y
     via via3 $xt $y
-    rect m4 [expr {$xt - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m4 [expr {min($x, $xt) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $xt) + 0.15}] [expr {$y + 0.15}]
     dict lappend reach $net [expr {$y - 0.15}] [expr {$y + 0.15}]
 }
 
-# Plates to their trunks: the bottom plate through a metal5 tab at y, the
+# Plates to their trunks from the array's edge at x, outwards on the side
+# given (-1 left, 1 right): the bottom plate through a metal5 tab at y, the
 # top plate through a topmetal1 tongue onto a metal5 island 5 um higher.
-proc plates {x y bottom top} {
-    rect m5 [expr {$x - 3.0}] $y [expr {$x + 0.1}] [expr {$y + 1.0}]
-    drop $bottom [expr {$x - 2.5}] [expr {$y + 0.5}]
+proc plates {x y side bottom top} {
+    rect m5 [expr {$x + $side * 3.0}] $y [expr {$x - $side * 0.1}] [expr {$y + 1.0}]
+    drop $bottom [expr {$x + $side * 2.5}] [expr {$y + 0.5}]
     set yt [expr {$y + 5.0}]
-    rect m6 [expr {$x - 6.5}] $yt [expr {$x + 2.0}] [expr {$yt + 2.5}]
-    rect m5 [expr {$x - 9.0}] $yt [expr {$x - 3.5}] [expr {$yt + 2.5}]
-    rect via5 [expr {$x - 6.0}] [expr {$yt + 0.5}] [expr {$x - 4.0}] [expr {$yt + 2.0}]
-    drop $top [expr {$x - 8.3}] [expr {$yt + 1.25}]
+    rect m6 [expr {$x + $side * 6.5}] $yt [expr {$x - $side * 2.0}] [expr {$yt + 2.5}]
+    rect m5 [expr {$x + $side * 9.0}] $yt [expr {$x + $side * 3.5}] [expr {$yt + 2.5}]
+    rect via5 [expr {$x + $side * 6.0}] [expr {$yt + 0.5}] [expr {$x + $side * 4.0}] [expr {$yt + 2.0}]
+    drop $top [expr {$x + $side * 8.3}] [expr {$yt + 1.25}]
 }
 
 # ----------------------------------------------------------------------
@@ -300,10 +309,11 @@ set caps [expr {[dict get $trunk vc] + 12.0}]
 # ----------------------------------------------------------------------
 # Resistor bank
 # ----------------------------------------------------------------------
-# Every terminal is led down in metal3 to a bus under the bank. The
-# reference and sink bars are interleaved as R R S S R R, so the 2:1 ratio
-# that sets the sink current has a common centroid.
-set buses {sink_ref sink_gate ref_bottom sink_bottom vdd source_top s2}
+# Every terminal is led down in metal3 to a bus under the bank, s2 on the
+# top one behind vdd. The reference and sink bars are interleaved as
+# R R S S R R, so the 2:1 ratio that sets the sink current has a common
+# centroid.
+set buses {sink_ref sink_gate ref_bottom sink_bottom source_top vdd s2}
 set vss_band [tap psc 0 30 0]
 tie vss 0 $vss_band
 set bus [dict create]
@@ -389,7 +399,7 @@ set y [expr {[top out] + 1.9}]
 foreach {row devices} {
     bias  {xmn_bias 5 ib xmn_fixed 2 fixed}
     tail  {xmn_tail_ref 3 tail_ref xmn_tail 1 tail}
-    spare {xmn_tail_ref 3 tail_ref}
+    diode {xmn_tail_ref 3 tail_ref}
 } {
     set tap_band [tap psc 0 $core $y]
     tie vss 0 $tap_band
@@ -446,7 +456,7 @@ set y [expr {[top fixed] + 0.3 + 3 * 0.6 + 1.5}]
 tie vss 0 [tap psc 0 $core $y]
 set y [expr {$y + 0.9}]
 set axis [expr {$core / 2}]
-place target xmn_target 1 [expr {$axis - 0.3 - 20.68}] $y 1
+place target xmn_target 1 [expr {$axis - 0.3 - [width xmn_target 1]}] $y 1
 place sense xmn_sense 1 [expr {$axis + 0.3}] $y
 bridge target sense source
 tie tail [left target] [band target source]
@@ -465,7 +475,7 @@ set y [expr {$y + 0.6}]
 set tap_band [tap nsc [expr {$axis - 12.0}] [expr {$axis + 12.0}] $y]
 tie vdd [expr {$axis - 12.0}] $tap_band
 set y [expr {$y + 0.9}]
-place load_d xmp_load_d 1 [expr {$axis - 0.3 - 10.3}] $y 1
+place load_d xmp_load_d 1 [expr {$axis - 0.3 - [width xmp_load_d 1]}] $y 1
 place load_o xmp_load_o 1 [expr {$axis + 0.3}] $y
 link load_d load_o
 set lane [expr {[top load_d] + 0.3}]
@@ -478,15 +488,18 @@ stub $xd $ota_d [expr {$lane + 0.15}]
 set xd [drains load_o [expr {$lane + 0.3}] 0]
 tie vc [expr {$xd - 0.1}] [list $lane [expr {$lane + 0.3}]]
 rect nwell [expr {$axis - 12.6}] $well_bottom [expr {$axis + 12.6}] [expr {[top load_d] + 0.4}]
-set core_top [expr {$lane + 1.0}]
 
 # ----------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------
-set y [capacitors filter xc_filter 2 $caps 0]
-plates $caps 1.0 vss sink_gate
-capacitors int xc_int 3 $caps [expr {$y + 2.0}]
-plates $caps [expr {$y + 3.0}] vdd vc
+# The filter array sits under the resistor bank and the integrator beside
+# the trunks, which keeps the cell near square.
+capacitors int xc_int 3 $caps 0
+plates $caps 1.0 -1 vdd vc
+set span [expr {2 * ([lindex [dict get $sizes xc_filter] 1] + 1.2)}]
+set bottom [expr {-2.0 - $span}]
+capacitors filter xc_filter 2 2.0 $bottom
+plates [expr {2.0 + $span}] [expr {$bottom + 1.0}] 1 vss sink_gate
 
 # ----------------------------------------------------------------------
 # Trunks and pins
