@@ -510,7 +510,8 @@ foreach net $trunks {
     rect m3 [expr {$xt - 0.25}] [lindex $ys 0] [expr {$xt + 0.25}] [lindex $ys end]
 }
 foreach net {s2 vtarget vc iout ib vdd vss} {
-    pin $net m3 [dict get $trunk $net] [lindex [lsort -real [dict get $reach $net]] end-1]
+    set ys [lsort -real [dict get $reach $net]]
+    pin $net m3 [dict get $trunk $net] [expr {([lindex $ys 0] + [lindex $ys end]) / 2}]
 }
 
 # ----------------------------------------------------------------------
