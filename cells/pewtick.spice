@@ -21,16 +21,14 @@ xbias   iref ib_tia ib_s1 ib_s2 ib_srv ibn_lad ibp_lad vdd vss      bias
 * wire loads
 * Estimated from a floorplan with the TIA, stage 1 and the servo side by
 * side, about 60 um of minimum-width metal at 0.1 fF/um per short net.
-* Nets that run only between drawn cells (tia_out, fb, vref_bl) take their
-* wiring from the extracted cells and carry no estimate here.
-cw_in       in        vss  20f
+* Nets that run only between drawn cells (in, tia_out, fb, vref_bl, vc)
+* take their wiring from the extracted cells and carry no estimate here.
 cw_s1p      s1p       vss   5f
 cw_s1n      s1n       vss   5f
 cw_s2       s2        vss  10f
 cw_s2_srv   s2_servo  vss   5f
 cw_vtrip    vtrip     vss  15f
 cw_vtarget  vtarget   vss  10f
-cw_vc       vc        vss   5f
 cw_out      out       vss  20f
 cw_ib_tia   ib_tia    vss  30f
 cw_ib_s1    ib_s1     vss  30f
