@@ -191,6 +191,28 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    the self-biased inverters. The self-biased inverters were kept
    (attempt 3 on threshold_corners, section 6).
 
+2.14 Stage 1 at the fast, hot, low-supply crossing
+   Run once at crossed corners outside CI (``make crossed``), stage 1
+   gave A1 of 6.44 at ff process, 1.08 V and 125 C with bcs passives, and
+   the 2.5 fC pulse of the function bench did not fire at code 5. The
+   fast devices lift the tail to 0.27 V while the constant-gm current
+   (15 uA into ib_s1) pulls the loads' outputs down to 0.47 V, which left
+   39 mV across the cascodes. Neither locked corner has both. The bleeds
+   now carry about half of each branch (15 um each) and the loads are
+   8.9 kohm, so A1 is 10.17 to 12.57 over the five corners and 10.25 at
+   that crossing (signoff/disc_stage1.toml, extracted), and the function
+   bench fires there. The crossing is kept as the project rows
+   function_fast_low (channel) and the stage's a1 row at ff_hot_low.
+
+2.15 A larger output inverter against its replica
+   The split of section 6.1 put 0.045 fC of the 125 C sigma on stage 2,
+   mostly the output inverter against its replica, whose NMOS has 1.8 um2.
+   Both NMOS were raised to 6.4 um by 1.3 um (8.3 um2) with the stage 2
+   tail at the same length. In a 10-sample threshold run at 125 C the
+   sigma went from 0.060 to 0.056 fC, but the output inverter slowed and
+   the mean firing charge rose from 1.57 to 1.69 fC. The 3 um by 0.6 um
+   NMOS were kept.
+
 3. Bias
 -------
 
@@ -213,6 +235,16 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    the core current over the corners. The NMOS cascode bias now comes from
    two short diodes in series that track the core diode, and the ratio
    holds within 2 %.
+
+3.5 Core mismatch
+   The constant-gm core's K of 4 on 4 um2 devices gave 0.029 fC of the
+   threshold's sigma at 125 C in the split (section 6.1). The core now has
+   K = 8 with 16 um2 units, 32 um2 PMOS mirror devices at twice the
+   length, the TIA sink and the tracking diode on the core's new length,
+   and a 15.7 kohm resistor for 5 uA at tt. The bias block's outputs are
+   within 2 % of their values before the change at tt and start at every
+   corner (block_bias). The plan's 360 um2 units were not used, since the
+   split in 6.1 ranks stage 2 and the servo ahead of the core.
 
 4. Ladder
 ---------
@@ -334,3 +366,34 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    the margin is 62.9 to 81.8 deg over the corners with the first-cut TIA
    (loop bench, schematic). The 20 % spare asked before drawing (72 deg)
    is missed at ss_cold, where most of the lag comes from the channel.
+
+6. Drawn core
+-------------
+
+6.1 Layout of the first stage
+   The kit's generator put gate metal2 0.205 um from the source pads with
+   its own gate vias (M2.b), a one-finger device's top gate strip fell
+   under the metal1 minimum area, unstrapped finger pads split nets in
+   LVS, and the n-tap ran past its well. The scripts now draw their own
+   gate via rows, widen the gate strips, strap every unit and grow the
+   well 0.6 um past the tap. A metal4 run that landed a via2 on a trunk
+   shorted cbp to refd, caught by LVS.
+
+6.2 Layout of the TIA
+   The sink mirror's fingers are 0.5 um wide, where the generator puts
+   source and drain pads level and too close for straps, so each pad has
+   its own metal2 patch and metal3 riser. The capacitor runs on metal4 left
+   a notch on the vss trunk (M4.b), and the script now spaces runs of one
+   net as well as of different nets. Most of the 46 fF on out is coupling
+   between the metal1 stripes of the 40-finger cascodes, which the
+   generator fixes.
+
+6.3 Layout of the servo
+   A 4.2 fF coupling from s2 into the output source's degeneration node
+   closed a second loop around the channel and moved the TIA loop's
+   crossover from 84 to 68 MHz (loop bench, tt, extracted). s2 now runs
+   behind vdd on its own trunk, and the coupling is 0.06 fF. The sheet that
+   joins the filter capacitors' top plates left TopMetal1 notches (TM1.b)
+   until it overhung the plates by 0.1 um. Magic's cap_cmim generator stops
+   at 30 um, so the 6 pF and 2 pF capacitors are drawn, and written in the
+   schematic, as nine and four equal units.
