@@ -98,7 +98,7 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    noise from 792 to 670 uV rms (block_tia, tt), but the PMOS stack then
    had too little room at 1.08 V: Gq x A1 x A2 fell 23 % from 27 to
    125 C and A0 dropped to 22.8 at ss_hot. It was removed (attempt 3 on
-   the jitter row, section 6).
+   the jitter row, section 8).
 
 2. Discriminator
 ----------------
@@ -189,7 +189,7 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    became 1.33, 1.96, 2.41, 2.04 and 1.46 fC at tt, ss_cold, ss_hot,
    ff_cold and ff_hot, against 1.41, 1.82, 2.37, 1.28 and 1.72 fC with
    the self-biased inverters. The self-biased inverters were kept
-   (attempt 3 on threshold_corners, section 6).
+   (attempt 3 on threshold_corners, section 8).
 
 2.14 Stage 1 at the fast, hot, low-supply crossing
    Run once at crossed corners outside CI (``make crossed``), stage 1
@@ -205,7 +205,7 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    function_fast_low (channel) and the stage's a1 row at ff_hot_low.
 
 2.15 A larger output inverter against its replica
-   The split of section 6.1 put 0.045 fC of the 125 C sigma on stage 2,
+   The split of section 7.1 put 0.045 fC of the 125 C sigma on stage 2,
    mostly the output inverter against its replica, whose NMOS has 1.8 um2.
    Both NMOS were raised to 6.4 um by 1.3 um (8.3 um2) with the stage 2
    tail at the same length. In a 10-sample threshold run at 125 C the
@@ -238,13 +238,13 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
 
 3.5 Core mismatch
    The constant-gm core's K of 4 on 4 um2 devices gave 0.029 fC of the
-   threshold's sigma at 125 C in the split (section 6.1). The core now has
+   threshold's sigma at 125 C in the split (section 7.1). The core now has
    K = 8 with 16 um2 units, 32 um2 PMOS mirror devices at twice the
    length, the TIA sink and the tracking diode on the core's new length,
    and a 15.7 kohm resistor for 5 uA at tt. The bias block's outputs are
    within 2 % of their values before the change at tt and start at every
    corner (block_bias). The plan's 360 um2 units were not used, since the
-   split in 6.1 ranks stage 2 and the servo ahead of the core.
+   split in 7.1 ranks stage 2 and the servo ahead of the core.
 
 4. Ladder
 ---------

@@ -141,7 +141,9 @@ the pending list with its best figure.
      - The constant-gm core's K of 4 on 4 um2 devices moves every gain it
        sets by about 6 % at one sigma.
      - high
-     - Sized from the split (design notes, section 6).
+     - The split ranked stage 2's output inverter, the servo and the core
+       in that order. The core now has K = 8 with 16 um2 units; the
+       remaining spread is listed with the threshold row.
      - ``make mismatch-split`` names the bias block's share; threshold row.
    * - RV-6
      - Jitter: the slope at tia_out was 21 mV/ns and the servo's output
