@@ -69,13 +69,13 @@ xc_filter4    sink_gate   vss         cap_cmim w=18.225u l=18.225u
 xr_input      s2          s2_slow     vss              rppd         w=0.5u l=38u  b=0
 
 * input pair, 50 um2 each, near weak inversion
-xmn_target    ota_d       vtarget     tail        vss  sg13_lv_nmos w=2.5u l=20u
+xmn_target    ota_d       vtarget     tail        vss  sg13_lv_nmos w=2.5u l=20u  ng=2
 * matched to xmn_target
-xmn_sense     vc          s2_slow     tail        vss  sg13_lv_nmos w=2.5u l=20u
+xmn_sense     vc          s2_slow     tail        vss  sg13_lv_nmos w=2.5u l=20u  ng=2
 * mirror load, about half the pair's gm
-xmp_load_d    ota_d       ota_d       vdd         vdd  sg13_lv_pmos w=0.5u l=9u
+xmp_load_d    ota_d       ota_d       vdd         vdd  sg13_lv_pmos w=0.5u l=9u   ng=2
 * matched to xmp_load_d
-xmp_load_o    vc          ota_d       vdd         vdd  sg13_lv_pmos w=0.5u l=9u
+xmp_load_o    vc          ota_d       vdd         vdd  sg13_lv_pmos w=0.5u l=9u   ng=2
 
 * The integrator returns to vdd, like the source of the output device it
 * drives, so that supply ripple does not move the output current.

@@ -23,10 +23,10 @@ set sizes {
     xr_filter     {rppd            0.5   385       1}
     xc_filter     {cap_cmim       18.225  18.225   4}
     xr_input      {rppd            0.5    38       1}
-    xmn_target    {sg13_lv_nmos    2.5    20       1}
-    xmn_sense     {sg13_lv_nmos    2.5    20       1}
-    xmp_load_d    {sg13_lv_pmos    0.5     9       1}
-    xmp_load_o    {sg13_lv_pmos    0.5     9       1}
+    xmn_target    {sg13_lv_nmos    2.5    20       2}
+    xmn_sense     {sg13_lv_nmos    2.5    20       2}
+    xmp_load_d    {sg13_lv_pmos    0.5     9       2}
+    xmp_load_o    {sg13_lv_pmos    0.5     9       2}
     xc_int        {cap_cmim       21.03   21.03    9}
     xmp_out       {sg13_lv_pmos   48       0.2     8}
     xr_source     {rppd            1      72       1}
@@ -37,7 +37,7 @@ set sizes {
 # trunks on metal3 between the core and the capacitors, left to right
 # s2 is kept clear of source_top, sink_bottom and iout, because a few fF
 # from s2 into the output source closes a second loop around the channel.
-set trunks {s2 ib fixed tail_ref tail sink_ref ref_bottom sink_bottom iout source_top sink_gate vtarget s2_slow vss vdd vc}
+set trunks {s2 ib fixed tail_ref tail sink_ref ref_bottom sink_bottom iout source_top sink_gate vtarget s2_slow vss vdd vc ota_d}
 
 # ----------------------------------------------------------------------
 # Helpers
@@ -73,8 +73,9 @@ proc place {unit device count x y {flip 0}} {
         }
         default {
             set finger [expr {double($w) / $ng}]
+            set cover [expr {$finger < 0.45 ? 0 : 40}]
             magic::gencell sg13g2::$type $unit w $finger l $l nf $count \
-                conn_gates 1 guard 0 viasrc -40 viadrn +40 viagate 0
+                conn_gates 1 guard 0 viasrc -$cover viadrn +$cover viagate 0
         }
     }
     if {![dict exists $placed $device]} {
@@ -87,9 +88,11 @@ proc place {unit device count x y {flip 0}} {
     }
     lassign [box values] x0 y0 x1 y1
     dict set geometry $unit [list $x0 $y0 $x1 $y1 $finger [string match *pmos $type] $l $count $flip]
-    if {[string match sg13_* $type]} {
-        # Narrow fingers take their gate through the diode or a neighbour,
-        # so they get no via row where their source leads cross the strip.
+    # Narrow fingers take their gate through the diode or a neighbour,
+    # so they get no via row where their source leads cross the strip.
+    # Under 0.45 um the generator's own vias and a widened strip come
+    # closer than the metal1 spacing to the stripes, so both are left out.
+    if {[string match sg13_* $type] && $finger >= 0.45} {
         gate $unit gate [expr {$finger >= 2}]
         gate $unit top 0
     }
@@ -290,6 +293,27 @@ proc plates {x y side bottom top} {
     drop $top [expr {$x + $side * 8.3}] [expr {$yt + 1.25}]
 }
 
+# metal4 from a unit's gate strip to the net's trunk
+proc lift {net unit kind} {
+    lassign [band $unit $kind] ya yb
+    set x [centre $unit]
+    rect via1 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
+    rect m2 [expr {$x - 0.2}] [expr {$ya - 0.04}] [expr {$x + 0.8}] [expr {$yb + 0.04}]
+    jump $net [expr {$x + 0.5}] [expr {($ya + $yb) / 2}]
+}
+
+# Narrow PMOS fingers have no via of their own. Two facing stripes of one
+# net are joined in metal1 across the gap, with a pad in the gap wide
+# enough for a via, kept clear of the generator's gate contacts.
+proc joint {first second} {
+    set xa [expr {[right $first] - 0.46}]
+    set xb [expr {[left $second] + 0.46}]
+    set yc [expr {([bottom $first] + [top $first]) / 2}]
+    rect m1 $xa [expr {$yc - 0.08}] $xb [expr {$yc + 0.08}]
+    rect m1 [expr {$xa + 0.36}] [expr {$yc - 0.45}] [expr {$xb - 0.36}] [expr {$yc + 0.45}]
+    return [list [expr {($xa + $xb) / 2}] $yc]
+}
+
 # ----------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------
@@ -449,45 +473,86 @@ rect nwell 1.4 $well_bottom [expr {$core - 0.4}] [expr {[top fixed] + 0.4}]
 set y [expr {[top fixed] + 0.3 + 3 * 0.6 + 1.5}]
 
 # ----------------------------------------------------------------------
-# Input pair, mirrored about its shared source
+# Input pair, cross-coupled in two rows
 # ----------------------------------------------------------------------
-# One finger each leaves no common centroid, so the pair and the mirror
-# above it are mirror images about one axis, far from the output source.
-tie vss 0 [tap psc 0 $core $y]
-set y [expr {$y + 0.9}]
+# Each row is mirrored about its shared source, with the target on the
+# left below and on the right above, so the pair has a common centroid.
+# A single row of four 20 um fingers would run under the trunks.
 set axis [expr {$core / 2}]
-place target xmn_target 1 [expr {$axis - 0.3 - [width xmn_target 1]}] $y 1
-place sense xmn_sense 1 [expr {$axis + 0.3}] $y
-bridge target sense source
-tie tail [left target] [band target source]
-strap target gate
-jump vtarget [expr {[left target] + 3.0}] [expr {([lindex [band target gate] 0] + [lindex [band target gate] 1]) / 2}]
-tie s2_slow [left sense] [band sense gate]
-set ota_d [strap target drain]
-tie vc [left sense] [band sense drain]
-set y [expr {[top target] + 1.5}]
+foreach {row left right} {1 target sense 2 sense target} {
+    tie vss 0 [tap psc 0 $core $y]
+    set y [expr {$y + 0.9}]
+    place $left$row xmn_$left 1 [expr {$axis - 0.3 - [width xmn_$left 1]}] $y 1
+    place $right$row xmn_$right 1 [expr {$axis + 0.3}] $y
+    set y0 [bottom $left$row]
+
+    # sources
+    set xa [lindex [stripes $left$row source] 0]
+    set xb [lindex [stripes $right$row source] 0]
+    rect m2 [expr {$xa - 0.1}] [expr {$y0 + 0.55}] [expr {$xb + 0.1}] [expr {$y0 + 0.85}]
+    jump tail $axis [expr {$y0 + 0.7}]
+
+    # gates
+    set gates {target vtarget sense s2_slow}
+    lift [dict get $gates $left] $left$row gate
+    lift [dict get $gates $right] $right$row top
+
+    # drains
+    # The left drain takes metal4 over the row, the right one metal2.
+    set drains {target ota_d sense vc}
+    set x [lindex [stripes $left$row drain] 0]
+    set yd [expr {$y0 + 1.3}]
+    rect m2 [expr {$x - 0.2}] [expr {$yd - 0.15}] [expr {$x + 0.2}] [expr {$yd + 0.15}]
+    jump [dict get $drains $left] $x $yd
+    set x [lindex [stripes $right$row drain] 0]
+    tie [dict get $drains $right] [expr {$x - 0.1}] [band $right$row drain]
+    set y [expr {[top $left$row] + 1.5}]
+}
 
 # ----------------------------------------------------------------------
-# Mirror load
+# Mirror load, ABBA
 # ----------------------------------------------------------------------
+# Neighbours face each other with stripes of one net, the diodes at the
+# ends. Every gate is led up to one ota_d lane above the row.
 set well_bottom $y
 set y [expr {$y + 0.6}]
-set tap_band [tap nsc [expr {$axis - 12.0}] [expr {$axis + 12.0}] $y]
-tie vdd [expr {$axis - 12.0}] $tap_band
+set tap_band [tap nsc 2.0 [expr {$core - 1.0}] $y]
+tie vdd 2.0 $tap_band
 set y [expr {$y + 0.9}]
-place load_d xmp_load_d 1 [expr {$axis - 0.3 - [width xmp_load_d 1]}] $y 1
-place load_o xmp_load_o 1 [expr {$axis + 0.3}] $y
-link load_d load_o
-set lane [expr {[top load_d] + 0.3}]
-foreach unit {load_d load_o} {
-    sources $unit [lindex $tap_band 0]
+set x 1.5
+set loads {load_d1 xmp_load_d 1 load_o1 xmp_load_o 0 load_o2 xmp_load_o 1 load_d2 xmp_load_d 0}
+foreach {unit device flip} $loads {
+    set x [expr {[place $unit $device 1 $x $y $flip] + $gap}]
 }
-set xd [drains load_d [expr {$lane + 0.3}] 1]
-rect m2 [expr {$xd - 0.15}] $lane [expr {$xd + 0.15}] [expr {$lane + 0.3}]
-stub $xd $ota_d [expr {$lane + 0.15}]
-set xd [drains load_o [expr {$lane + 0.3}] 0]
-tie vc [expr {$xd - 0.1}] [list $lane [expr {$lane + 0.3}]]
-rect nwell [expr {$axis - 12.6}] $well_bottom [expr {$axis + 12.6}] [expr {[top load_d] + 0.4}]
+
+# sources and output
+foreach {first second} {load_d1 load_o1 load_o2 load_d2} {
+    lassign [joint $first $second] x yc
+    via via1 $x $yc
+    rect m2 [expr {$x - 0.2}] [lindex $tap_band 0] [expr {$x + 0.2}] [expr {$yc + 0.2}]
+}
+lassign [joint load_o1 load_o2] x yc
+via via1 $x [expr {$yc - 0.2}]
+rect m2 [expr {$x - 0.2}] [expr {$yc - 0.38}] [expr {$x + 0.2}] [expr {$yc + 0.4}]
+jump vc $x [expr {$yc + 0.22}]
+
+# diodes
+foreach unit {load_d1 load_d2} {
+    set x [lindex [stripes $unit drain] 0]
+    rect m1 [expr {$x - 0.13}] [expr {[bottom $unit] + 0.07}] [expr {$x + 0.13}] [expr {[top $unit] - 0.07}]
+}
+
+# gates
+set lane [expr {[top load_d1] + 0.3}]
+foreach {unit - -} $loads {
+    lassign [band $unit top] ya yb
+    set x [centre $unit]
+    rect m1 [expr {$x - 0.4}] $ya [expr {$x + 0.4}] $yb
+    rect via1 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
+    rect m2 [expr {$x - 0.2}] [expr {$ya - 0.04}] [expr {$x + 0.2}] [expr {$lane + 0.3}]
+}
+tie ota_d [expr {[centre load_d1] - 0.2}] [list $lane [expr {$lane + 0.3}]]
+rect nwell 0.9 $well_bottom [expr {$core - 0.4}] [expr {[top load_d1] + 0.4}]
 
 # ----------------------------------------------------------------------
 # Capacitors
