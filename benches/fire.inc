@@ -11,8 +11,9 @@
 let peak = 2*$charge*1e-6
 alter @isensor[pwl] = [ 0 0 1n 0 1.5n $&peak 2n 0 ]
 
-* A 30 ps step moves the firing charge by about 0.0002 fC against 5 ps.
-tran 30p $window
+* A 60 ps step moves the firing charge by under 0.001 fC against 30 ps
+* (extracted cells, tt, -40 C) and halves the run time of a sample.
+tran 60p $window
 let half = v(vdd)[0]/2
 let top  = vecmax(v(out))
 set halfway = "$&half"

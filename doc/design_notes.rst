@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each failure met while designing the channel is kept here with its cause
-and its fix. The runs named are block benches (``benches/blocks.toml``) or
-channel benches (``signoff/pewtick.toml``), all on the schematic.
+and its fix. The runs named are block benches (``benches/blocks.toml``),
+the drawn cells' own sign-offs (``signoff/tia.toml``,
+``signoff/disc_stage1.toml``, ``signoff/servo.toml``) or channel benches
+(``signoff/pewtick.toml``). Figures are from the schematic unless a note
+says extracted.
 
 1. TIA
 ------
@@ -397,3 +400,130 @@ channel benches (``signoff/pewtick.toml``), all on the schematic.
    until it overhung the plates by 0.1 um. Magic's cap_cmim generator stops
    at 30 um, so the 6 pF and 2 pF capacitors are drawn, and written in the
    schematic, as nine and four equal units.
+
+7. Threshold spread
+-------------------
+
+7.1 Split by block
+   ``make mismatch-split`` runs the threshold bench at tt and 125 C with 20
+   samples on copies of the cells in which mm_ok = 0 turns mismatch off
+   outside one block, or outside MOS or outside rppd and cap_cmim. It was
+   run twice on the schematic. The first run came before the core of 3.5
+   was resized. Its first six variants ran before the bleed change of 2.14
+   and the last two after it, so their means differ, but the sigmas rank
+   the blocks. The second run is on the present cells. Both tables give
+   sigma of the firing charge at code 5 in fC.
+
+   .. list-table:: Threshold sigma by block at tt and 125 C (20 samples)
+      :header-rows: 1
+
+      * - Variant
+        - First run
+        - Present cells
+      * - tia
+        - 0.0055
+        - 0.0087
+      * - disc_stage1
+        - 0.0164
+        - 0.0065
+      * - disc_stage2
+        - 0.0455
+        - 0.0387
+      * - servo
+        - 0.0308
+        - 0.0250
+      * - ladder
+        - 0.0098
+        - 0.0084
+      * - bias
+        - 0.0290
+        - 0.0249
+      * - MOS alone
+        - 0.0609
+        - 0.0570
+      * - rppd and cap_cmim alone
+        - 0.0073
+        - 0.0049
+
+   The blocks after the servo's sense point lead: stage 2, through the
+   output inverter against its replica (2.15), the servo's own offset
+   (5.11), and the bias block, whose share now comes mostly from the iref
+   mirrors that feed the ladder (8 to 16 um2) rather than the core. The
+   mean over the present cells' variants is 1.48 to 1.49 fC at 125 C.
+
+8. Open rows and their attempts
+-------------------------------
+
+8.1 threshold and threshold_corners
+   Both rows need Gq x A1 x A2 and the dynamic part to hold over
+   temperature and corners. Each attempt is listed with its figures.
+
+   .. list-table:: Attempts on the chain gain (schematic)
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Figure
+      * - 1
+        - A0 set by RL with a cascoded load (1.9)
+        - Gq x A1 x A2 of 47.0, 52.0 and 43.4 mV/fC at -40, 27 and 125 C
+          (recovery bench, tt)
+      * - 2
+        - NMOS cascode of 1.10 and the stage 1 pair of 2.11
+        - 51.9, 54.3 and 43.5 mV/fC; firing charge at code 5 without
+          mismatch of 1.41, 1.82, 2.37, 1.28 and 1.72 fC at tt, ss_cold,
+          ss_hot, ff_cold and ff_hot (dcshift)
+      * - 3
+        - inverter headers on the constant-gm core (2.13)
+        - 57.4, 59.3 and 46.7 mV/fC; 1.33, 1.96, 2.41, 2.04 and 1.46 fC;
+          removed
+
+   With the bleeds of 2.14 and the core of 3.5 the firing charge at code 5
+   without mismatch is 1.29, 1.55, 1.80, 1.56 and 1.43 fC at tt, ss_cold,
+   ss_hot, ff_cold and ff_hot, and the threshold row's mean and 3 sigma span
+   1.16 to 1.71 fC at -40 C and 1.32 to 1.66 fC at 125 C (30 samples), all
+   from ``signoff sim signoff/pewtick.toml --schematic`` over every row.
+   The 1 fC pulse gives Gq x A1 x A2 of 56.4 mV/fC at tt, 55.5 at ss_cold,
+   46.9 at ss_hot, 42.7 at ff_cold and 46.7 at ff_hot. A2 moves most, from
+   0.95 at ff_cold to 1.28 at ss_cold, because the stage 2 pair and the
+   self-biased inverters do not share one inversion level, and Gq falls
+   16 % at ff_hot, where the input device leaves weak inversion. The
+   dynamic part runs from 0.19 to 0.36 fC. Closing the rows needs A2 set by
+   a ratio, for example a stage 2 with resistive loads and a level shift to
+   the trip point, which was not tried.
+
+8.2 jitter
+   .. list-table:: Attempts on the jitter row (schematic, tt unless named)
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Figure
+      * - 1
+        - TIA of 1.9 with a 64 um by 0.15 um stage 1 pair
+        - 30.3 ps, with the servo's output at 26 % of the noise power
+      * - 2
+        - degenerated TIA load (1.12)
+        - 30.5 ps at tt, 35.1 ps at ss_cold; removed for headroom
+      * - 3
+        - the servo output of 5.8
+        - 31.2 ps at tt and 35.3 ps at ss_cold, servo share 6.9 %; a
+          600 um by 1 um load on top gave 30.7 ps at tt and was not kept
+
+   On the present cells the jitter is 30.6 ps at tt, 35.7 at ss_cold, 32.7
+   at ss_hot, 22.7 at ff_cold and 27.5 at ff_hot. The slope at tia_out at
+   the s2 crossing is 46 to 74 mV/ns, above the 35 mV/ns of the plan, so the
+   noise sets the figure: at tt the TIA load gives 36 % of the power at s2,
+   the input device 31 % and Rf 8 %. The load's 0.17 V of overdrive is what
+   fits under its cascode at 1.08 V; a quieter load needs more headroom or
+   more of the input device's current from elsewhere, and power has 0.3 mW
+   left.
+
+8.3 Plan margins missed on the schematic
+   Before drawing, rows that extraction moves were to hold 20 % of spare.
+   The servo loop's margin is 63.0 deg at ss_cold against 72 deg, because
+   the channel adds its own lag there (5.14). Stage 1's A1 clears 10 by
+   1.7 % at ss_cold, extracted. The servo's systematic offset exceeds 1 mV
+   in places (5.11), and block_servo's output noise at 1 MHz is 1.25 to
+   1.85 pA/sqrt(Hz) against a budget of 1, although the servo's share at s2
+   is 6 to 7 %, inside the 10 % allowed.
