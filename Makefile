@@ -30,11 +30,11 @@ test:
 gain: layout
 	$(SIGNOFF) sim $(CONFIG) recovery --corner tt --at temp=-40,27,125
 
-# block runs at the typical corner
+# block runs at the typical corner, at both ends of the temperature range
+# and between them, so that Gq, A0, A1 and A2 are seen over temperature
 blocks: layout
-	for bench in block_tia block_disc block_servo block_ladder block_bias; do \
-	    $(SIGNOFF) sim $(BLOCKS) $$bench --corner tt || exit 1; \
-	done
+	$(SIGNOFF) sim $(BLOCKS) block_tia block_disc block_servo block_ladder block_bias \
+	    --corner tt --at temp=-40,27,125 -j $(CORES)
 
 # block benches and the function bench at the crossed corners
 # Not a sign-off. signoff prints every row met or missed and exits
