@@ -9,7 +9,7 @@ PYTHON  ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/pewtick.toml
 BLOCKS  := benches/blocks.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN   := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: all channel test gain blocks crossed mismatch-split servo-removed layout layout-png clean
 
@@ -62,7 +62,7 @@ servo-removed: layout
 # Magic exits cleanly after a script error, so a missing GDS is the failure.
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/extblock.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1

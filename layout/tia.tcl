@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout draw.tcl]
 
 # ----------------------------------------------------------------------
 # Device sizes
@@ -51,19 +52,11 @@ set trunks {vss vdd ib pg cb cbp sg gr rep vref_bl rfb xc xcp cpm}
 # ----------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------
-proc um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
 
 proc rect {layer x0 y0 x1 y1} {
     box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
         [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
-}
-
-# one cut, low enough to fit a gate strip
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
 }
 
 # One unit of a device: count fingers of a MOS, count um of an rppd bar,
@@ -164,19 +157,6 @@ proc gate {unit kind cut} {
     }
 }
 
-# metal2 strap across a unit; gives its centre line
-proc strap {unit kind} {
-    lassign [band $unit $kind] y0 y1
-    rect m2 [left $unit] $y0 [right $unit] $y1
-    return [expr {($y0 + $y1) / 2}]
-}
-
-proc left {unit}   {global geometry; lindex [dict get $geometry $unit] 0}
-proc right {unit}  {global geometry; lindex [dict get $geometry $unit] 2}
-proc bottom {unit} {global geometry; lindex [dict get $geometry $unit] 1}
-proc top {unit}    {global geometry; lindex [dict get $geometry $unit] 3}
-proc centre {unit} {expr {([left $unit] + [right $unit]) / 2}}
-
 # metal3 at x through metal2 bands at the given heights
 proc riser {x args} {
     foreach y $args {
@@ -184,23 +164,6 @@ proc riser {x args} {
     }
     set ys [lsort -real $args]
     rect m3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
-}
-
-# metal2 from x along a band to the net's trunk
-proc tie {net x band} {
-    global trunk reach
-    lassign $band y0 y1
-    set xt [dict get $trunk $net]
-    rect m2 $x $y0 [expr {$xt + 0.15}] $y1
-    via via2 $xt [expr {($y0 + $y1) / 2}]
-    dict lappend reach $net $y0 $y1
-}
-
-# metal2 up to metal4
-proc stack {x y} {
-    via via2 $x $y
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via via3 $x $y
 }
 
 # Whether a metal4 run of net from x to its trunk at y keeps clear of the
@@ -241,17 +204,6 @@ proc jump {net x y} {
     run4 $net $x $y
 }
 
-# metal2 across the ends of two neighbouring units
-proc bridge {first second kind} {
-    lassign [band $first $kind] y0 y1
-    rect m2 [left $first] $y0 [right $second] $y1
-}
-
-# horizontal metal2 bus
-proc bus {x0 x1 y} {
-    rect m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-}
-
 # metal2 lane from x to the net's trunk
 proc lane {net x y} {
     global trunk reach
@@ -259,15 +211,6 @@ proc lane {net x y} {
     bus $x [expr {$xt + 0.15}] $y
     via via2 $xt $y
     dict lappend reach $net [expr {$y - 0.15}] [expr {$y + 0.15}]
-}
-
-# substrate or well tap strip with metal2 over it
-proc tap {kind x0 x1 y} {
-    set diffusion [dict get {psc psd nsc nsd} $kind]
-    rect $kind $x0 $y $x1 [expr {$y + 0.3}]
-    rect $diffusion [expr {$x0 - 0.07}] [expr {$y - 0.07}] [expr {$x1 + 0.07}] [expr {$y + 0.37}]
-    rect via1 $x0 $y $x1 [expr {$y + 0.3}]
-    return [list $y [expr {$y + 0.3}]]
 }
 
 # Plates of a cap_cmim to their trunks, at the lowest free heights from 2 um
@@ -312,12 +255,6 @@ proc mirror {unit y_source y_drain y_gate} {
     }
     rect via1 [expr {$x0 + 0.85}] [expr {$y0 + 0.04}] [expr {$x0 + 3.85}] [expr {$y0 + 0.26}]
     riser [expr {$x0 + 2.35}] [expr {$y0 + 0.15}] $y_gate
-}
-
-proc pin {name layer x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port make
 }
 
 # ----------------------------------------------------------------------
