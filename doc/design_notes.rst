@@ -450,6 +450,45 @@ says extracted.
    (5.11), and the bias block, whose share now comes mostly from the iref
    mirrors that feed the ladder (8 to 16 um2) rather than the core. The
    mean over the present cells' variants is 1.48 to 1.49 fC at 125 C.
+   The split is at 125 C only. At -40 C the threshold run shows s2's
+   response per fC spreading with a sigma of 2.3 mV/fC (4.6 %) across
+   samples, against 0.6 mV/fC at 125 C, so the cold spread comes from the
+   chain gain rather than from offsets. A split at -40 C is the next step.
+
+7.2 The copy with the servo removed
+   ``make servo-removed`` runs the threshold bench with 30 samples at -40
+   and 125 C on the channel and on benches/pewtick_noservo.spice, where
+   stage 1 compares tia_out with a fixed level set by a small PMOS current
+   through an rppd above vref_bl, centred to fire at 1.21 fC at tt and
+   27 C without mismatch. Both runs take the same seeds and the drawn
+   cells extracted. The copy has no servo devices, so a seed does not give
+   its other devices the same draws as in the channel.
+
+   .. list-table:: Firing charge at code 5 with and without the servo (tt, extracted)
+      :header-rows: 1
+
+      * - Temperature
+        - With the servo
+        - Without the servo
+      * - -40 C
+        - 30 of 30 fire; mean 1.478 fC, sigma 0.095 fC, 3 sigma 0.284 fC;
+          s2 at rest 59.8 to 66.8 mV above vtrip (sigma 1.9 mV)
+        - 17 of 30 fire; mean 1.58 fC, sigma 0.98 fC, 3 sigma 2.93 fC;
+          s2 at rest -89.7 to 152.1 mV (sigma 65.9 mV)
+      * - 125 C
+        - 30 of 30 fire; mean 1.577 fC, sigma 0.055 fC, 3 sigma 0.165 fC;
+          s2 at rest 61.4 to 67.8 mV (sigma 1.7 mV)
+        - 23 of 30 fire; mean 2.72 fC, sigma 1.29 fC, 3 sigma 3.86 fC;
+          s2 at rest -51.9 to 248.5 mV (sigma 79.2 mV)
+
+   Without the servo, 13 samples at -40 C and 7 at 125 C either fire with
+   no pulse, since their offsets put s2 below vtrip, or do not fire within
+   the search, so the copy's sigma of the firing charge, taken over the
+   samples that fire, understates its spread. The rest level of s2 covers
+   every sample: the servo cuts its sigma from 66 and 79 mV to 1.9 and
+   1.7 mV, a factor of 35 to 46, and the 3 sigma of the firing charge by
+   2.6 fC at -40 C and 3.7 fC at 125 C over the samples that fire. The
+   target exits 1 and lists the samples without a firing charge.
 
 8. Open rows and their attempts
 -------------------------------
@@ -527,3 +566,29 @@ says extracted.
    in places (5.11), and block_servo's output noise at 1 MHz is 1.25 to
    1.85 pA/sqrt(Hz) against a budget of 1, although the servo's share at s2
    is 6 to 7 %, inside the 10 % allowed.
+
+9. Crossed corners
+------------------
+
+Each block's bench and the channel's function bench were run once at six
+crossings that the locked corners do not reach (``make crossed``,
+schematic): ss at 1.32 V and -40 C with wcs passives, ff at 1.08 V and
+125 C with bcs, ff with wcs at 1.2 V and 27 C and at 1.08 V and 125 C, and
+ss with bcs at 1.2 V and 27 C and at 1.32 V and -40 C. The first run found
+the main function missed at the two fast, hot, 1.08 V crossings (2.14),
+which was mended and kept as rows. On the present cells the function bench
+has no error at any crossing, at codes 5 and 15, and the TIA and servo
+margins, the servo's range, slew and unity-gain frequency, and the ladder's
+full scale and headroom hold. These plan budgets are missed there and are
+listed in the pending list:
+
+- the TIA input rests at 0.354 to 0.41 V in the fast crossings against the
+  0.45 V floor, as it does at the locked ff_hot corner (0.375 V), because
+  the fast input device needs less Vgs;
+- vtrip is 0.630 V at the slow crossings at 1.32 V and -40 C against a
+  window of 0.50 to 0.60 V, since the self-biased replica follows the
+  supply; s2 and the ladder keep their headroom there;
+- stage 1's A1 reaches 12.35 with fast devices and wcs passives, above the
+  plan's 12, and stays above the specification's 10 everywhere;
+- the servo's offset and block_servo's noise miss their budgets as at the
+  locked corners (5.11, 8.3).

@@ -19,53 +19,114 @@ threshold is set by a 4-bit rppd ladder; code 5 is the 1.3 fC setting.
                      iref ─────► bias ─► every block (constant-gm core for the gain devices)
 ```
 
+The TIA's open-loop gain is set by an rppd divider in parallel with its
+feedback resistor, and its input device and both stage tails take their
+current from a constant-gm core, so the chain gain is a ratio of resistors
+to first order. The TIA, the first discriminator stage and the servo are
+drawn in Magic from the kit's device generators (pictures in doc/).
+
 ## Results
 
-The figures below come from a whole `signoff run signoff/pewtick.toml`, the
-run that CI makes, on the schematic with estimated wire loads; nothing is
-extracted yet. Each range covers the five corners of the limits file unless
-the row names fewer.
+The table below gives each row of the specification and of the project
+at the worst corner, with the range over the five corners of the limits
+file unless the row names fewer. The schematic column comes from
+`signoff sim signoff/pewtick.toml` with `--schematic` over every bench,
+with estimated wire loads between the cells. The extracted column comes
+from a whole `signoff run signoff/pewtick.toml`, the run that CI makes, in
+which the TIA, stage 1 and the servo are simulated from their extracted
+layouts (capacitance only) and the other cells from their schematics.
+signoff's own report labels every figure of this configuration
+`schematic`; its netlists show the extracted cells. Both runs were made on
+the present cells before the firing-charge transient's step was raised
+from 30 to 60 ps, which moves the threshold figures by under 0.001 fC.
 
-| Figure | Limit | Result | Bench |
-|---|---|---|---|
-| events missed or extra, 0.8 to 100 fC at code 5 | 0 | 0 at every corner | function |
-| events missed or extra at code 15 | 0 | 0 at every corner | function at code 15 |
-| leading-edge jitter at 15 fC | 30 ps | 31.1 to 43.5 ps (37.7 at tt), not met | jitter |
-| firing charge at code 5, mean and 3 sigma of 30 samples | 1.0 to 1.6 fC | 0.97 to 1.80 fC at -40 C, 1.43 to 2.25 fC at 125 C, not met | threshold, tt |
-| firing charge at code 5 without mismatch | 1.11 to 1.49 fC | 1.24 to 2.37 fC (1.33 at tt), not met | dcshift |
-| threshold shift with 1 uA of DC input | 0.2 fC | 0.008 to 0.027 fC | dcshift |
-| baseline error 25 ns after 100 fC | 0.2 fC | 0.008 to 0.195 fC | recovery |
-| TIA loop phase margin | 50 deg | 59.0 to 76.1 deg | loop |
-| servo loop phase margin | 60 deg | 62.1 to 79.6 deg | loop |
-| start-up to 1 mV of the settled TIA output | 50 us | 10.7 to 28.9 us | startup |
-| s2 against vtarget after start-up | 10 mV | 3.8 to 4.8 mV | startup |
-| power at 1.2 V and 27 C | 2.4 mW | 2.08 mW | power, tt |
-| model against transistors at 15 fC | 30 ps | model not built | model |
+| Figure | Limit | Schematic | Extracted | Bench |
+|---|---|---|---|---|
+| missed or extra events, 0.8 to 100 fC, code 5, tt | 0 | 0 | 0 | function |
+| missed or extra events, code 5, every corner | 0 | 0 at every corner | 0 at every corner | function |
+| missed or extra events, code 15 | 0 | 0 at every corner | 0 at every corner | function at code 15 |
+| missed or extra events, ff, 125 C, 1.08 V | 0 | 0 | 0 | function at ff_hot, 1.08 V |
+| leading-edge jitter at 15 fC | 30 ps | 22.7 to 35.7 ps, worst at ss_cold, not met | 23.7 to 36.4 ps, worst at ss_cold, not met | jitter |
+| firing charge at code 5, mean and 3 sigma of 30 samples | 1.0 to 1.6 fC | 1.16 to 1.71 at -40 C, 1.32 to 1.66 at 125 C, not met | 1.19 to 1.76 at -40 C, 1.41 to 1.74 at 125 C, not met | threshold, tt |
+| firing charge at code 5 without mismatch | 1.11 to 1.49 fC | 1.29 to 1.80 fC, worst at ss_hot, not met | 1.38 to 1.91 fC, worst at ss_hot, not met | dcshift |
+| threshold shift with 1 uA of DC input | 0.2 fC | 0.009 to 0.019 fC, worst at ss_hot | 0.009 to 0.019 fC, worst at ss_hot | dcshift |
+| baseline error 25 ns after 100 fC | 0.2 fC | 0.007 to 0.066 fC, worst at ff_hot | 0.016 to 0.063 fC, worst at ff_hot | recovery |
+| TIA loop phase margin | 50 deg | 70.3 to 77.2 deg, worst at ff_cold | 69.6 to 77.3 deg, worst at ff_cold | loop |
+| TIA replica loop phase margin | 50 deg | 69.0 to 75.4 deg, worst at ff_hot | 67.2 to 70.3 deg, worst at ff_hot | loop |
+| servo loop phase margin | 60 deg | 63.0 to 81.2 deg, worst at ss_cold | 63.6 to 80.0 deg, worst at ss_cold | loop |
+| start-up to 1 mV of the settled TIA output | 50 us | 11.4 to 27.0 us, worst at ss_cold | 11.4 to 27.4 us, worst at ss_cold | startup |
+| s2 against vtarget after start-up | 10 mV | 0.37 to 1.27 mV, worst at ss_cold | 0.29 to 1.23 mV, worst at ss_cold | startup |
+| events wrong on a 2.5 fC pulse after start-up | 0 | 0 at every corner | 0 at every corner | startup |
+| core current after start-up | 2.5 to 10 uA | 3.54 to 7.28 uA | 3.54 to 7.28 uA | startup |
+| power at 1.2 V and 27 C | 2.4 mW | 2.096 mW | 2.096 mW | power, tt |
+| model against transistors at 15 fC | 30 ps | model not built | model not built | model |
 
 The rows not yet met, and the parts not yet built, are listed with their
-reasons in `signoff/pending`, which CI prints. The chain gain Gq x A1 x A2
-from `make gain` is 55.2, 57.6 and 43.6 mV/fC at -40, 27 and 125 C at tt.
+reasons in `signoff/pending`, which CI prints. The attempts on the open rows
+are in the design notes, section 8. The drawn cells' own sign-offs
+(`signoff/tia.toml`, `signoff/disc_stage1.toml`, `signoff/servo.toml`) each
+end SIGNOFF PASS, with zero DRC errors, an LVS match and one row on the
+cell alone: the TIA's A0 of 28.8 to 33.0 (at least 20), stage 1's A1 of 10.04 to 12.47 (at least 10,
+also at the crossing of fast process, 125 C and 1.08 V), and the servo's
+source current of 4.0 to 18.6 uA (at least 2 uA), all extracted.
+
+Over the five corners the 1 fC pulse gives Gq x A1 x A2 of 42.7 to
+56.4 mV/fC (recovery bench, schematic), lowest at ff_cold, where A2 is
+0.95. `make gain` prints Gq, A1, A2 and their product over temperature.
+
+### Threshold spread and the servo
+
+`make servo-removed` runs the threshold bench with 30 samples at -40 and
+125 C on the channel and on a copy of the channel top with no servo and a
+fixed threshold below the TIA baseline (benches/pewtick_noservo.spice,
+centred at 1.2 fC at tt and 27 C without mismatch), with the same seeds,
+both with the drawn cells extracted. The table gives its printed figures.
+
+| Temperature | With the servo | Without the servo |
+|---|---|---|
+| -40 C | 30 of 30 fire: mean 1.478 fC, 3 sigma 0.284 fC; s2 at rest sigma 1.9 mV | 17 of 30 fire: mean 1.58 fC, 3 sigma 2.93 fC; s2 at rest sigma 65.9 mV |
+| 125 C | 30 of 30 fire: mean 1.577 fC, 3 sigma 0.165 fC; s2 at rest sigma 1.7 mV | 23 of 30 fire: mean 2.72 fC, 3 sigma 3.86 fC; s2 at rest sigma 79.2 mV |
+
+Without the servo, 13 samples at -40 C and 7 at 125 C fire with no pulse
+or not at all, so the copy's 3 sigma, taken over the samples that fire,
+understates its spread, and the target exits 1 after listing them. The
+servo cuts the spread of s2's rest level, which covers every sample, by
+a factor of 35 to 46.
+
+`make mismatch-split` ranks the blocks' shares of the spread; its table is
+in the design notes, section 7.1.
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice and the IHP
-SG13G2 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+The project needs the sign-off command `signoff`, ngspice, Magic with the
+IHP SG13G2 kit under `PDK_ROOT`, and a Python with the klayout module
+(`PYTHON_EXE`). Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the function, jitter and power benches of the channel at the typical corner and prints their figures |
-| `make test` | runs what CI runs: the unit tests and a whole `signoff run` of each configuration in `signoff/`, then prints `signoff/pending` |
-| `make gain` | prints Gq x A1 x A2 at the typical corner at -40, 27 and 125 C |
+| `make` | builds the drawn cells and runs the function, jitter and power benches of the channel at the typical corner, prints every row met or missed, and exits non-zero if one missed |
+| `make test` | runs what CI runs: the unit tests, `make layout`, and a whole `signoff run` of each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | builds the GDS of the drawn cells into build/gds/ from their Magic scripts |
+| `make layout-png` | writes the pictures of the drawn cells into doc/ |
+| `make gain` | prints Gq, A1, A2 and Gq x A1 x A2 at the typical corner at -40, 27 and 125 C |
 | `make blocks` | runs the block benches at the typical corner |
+| `make crossed` | runs the block benches and the function bench at corners that cross the locked ones (benches/crossed.toml), a design aid |
+| `make mismatch-split` | the threshold run at tt and 125 C with mismatch on one block at a time |
+| `make servo-removed` | the threshold run with and without the servo |
+
+The channel has no synthesised logic: the threshold code comes from pins
+and the servo is continuous-time, so the specification's logic items (a
+self-checking bench, a reset test in Icarus, the OpenROAD flow and a fault
+in logic) have nothing to apply to.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf subcircuit a file, and the channel top `pewtick.spice` |
-| benches/ | the channel benches, the block benches and their shared pieces |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| layout/ | the Magic scripts of the drawn cells and the scripts that finish and picture their GDS |
+| benches/ | the channel benches, the block benches, their shared pieces and the design-run configurations |
+| signoff/ | the sign-off configurations, the locked limits copy and the pending list |
 | tests/ | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes and the pictures of the drawn cells |
