@@ -25,7 +25,7 @@ xcib    pg       vdd                    cap_cmim     w=36u   l=36u
 xpc     cb       pg       vdd      vdd  sg13_lv_pmos w=7.5u  l=0.5u  ng=1
 * one cascode finger, so its Vgs matches the cascode's
 xncb    cb       cb       xc       vss  sg13_lv_nmos w=2.4u  l=0.4u  ng=1
-* 20 uA into about 11 kOhm holds the input drain near 0.22 V
+* 20 uA into about 9 kOhm holds the input drain near 0.18 to 0.23 V
 xrcb    xc       vss      vss           rppd         w=0.5u  l=17u   b=0
 * 1.9 pF holds the cascode gate still up to the loop crossover
 xccb    cb       vss                    cap_cmim     w=36u   l=36u
@@ -37,7 +37,7 @@ xccb    cb       vss                    cap_cmim     w=36u   l=36u
 xncp    cbp      cb       xcp      vss  sg13_lv_nmos w=2.4u  l=0.4u  ng=1
 * equal to xrcb
 xrcp    xcp      vss      vss           rppd         w=0.5u  l=17u   b=0
-* 10 kOhm at 20 uA leaves the load 0.2 V of drain voltage
+* about 19 kOhm at 20 uA sets the load's drain voltage near 0.3 V at tt
 xrbp    vdd      cpm      vss           rppd         w=0.5u  l=36u   b=0
 * one cascode finger at the load current density
 xpcd    cbp      cbp      cpm      vdd  sg13_lv_pmos w=3.75u l=0.25u ng=1
@@ -63,9 +63,9 @@ xcsg    sg       vss                    cap_cmim     w=25u   l=25u
 * ----------------------------------------------------------------------
 * Amplifier
 * ----------------------------------------------------------------------
-* sixteen 6 um fingers, one more finger forms the replica
+* forty 6 um fingers near weak inversion; one more forms the replica
 xn1     x        in       vss      vss  sg13_lv_nmos w=240u  l=0.13u ng=40
-* cascode, small so the output node stays light
+* long cascode, so the NMOS side stays well above RL || Rf when hot
 xn2     out      cb       x        vss  sg13_lv_nmos w=96u   l=0.4u  ng=40
 * load, wide for 0.2 V of drain voltage at 800 uA
 xp1     casp     pg       vdd      vdd  sg13_lv_pmos w=300u  l=0.5u  ng=40
@@ -75,24 +75,24 @@ xp2     out      cbp      casp     vdd  sg13_lv_pmos w=150u  l=0.25u ng=40
 xrf     fb       in       vss           rppd         w=1u    l=46u   b=0
 
 * open-loop gain
-* The divider is RL, about 6.5 kOhm to a level near the output's rest,
+* The divider is RL, about 4.6 kOhm to a level near the output's rest,
 * so A0 is gm1 x (RL || Rf), a ratio of rppd through the constant-gm core.
-* 13 kOhm to vdd
+* 9.1 kOhm to vdd
 xrlu    vdd      out      vss           rppd         w=1u    l=35u   b=0
-* 13 kOhm to vss
+* 9.1 kOhm to vss
 xrld    out      vss      vss           rppd         w=1u    l=35u   b=0
 
 * ----------------------------------------------------------------------
 * Baseline replica
 * ----------------------------------------------------------------------
-* The replica runs at 1/16 of the amplifier current with its gate tied to
+* The replica runs at 1/40 of the amplifier current with its gate tied to
 * its output through 4 Rf, which carries a quarter of the shift current.
 
 * one finger of the input device
 xn1r    xr       gr       vss      vss  sg13_lv_nmos w=6u    l=0.13u ng=1
 * one finger of the cascode
 xn2r    rep      cb       xr       vss  sg13_lv_nmos w=2.4u  l=0.4u  ng=1
-* two fingers of the load
+* one finger of the load
 xp1r    caspr    pg       vdd      vdd  sg13_lv_pmos w=7.5u  l=0.5u  ng=1
 * one finger of the load cascode
 xp2r    rep      cbp      caspr    vdd  sg13_lv_pmos w=3.75u l=0.25u ng=1
