@@ -127,9 +127,10 @@ the pending list with its best figure.
        baseline sits above vdd - 0.45 V.
      - high
      - 3x rule, 15 fC linear range. The TIA level shift is 6.7 uA through
-       Rf, and the output rests 0.58 to 0.65 V in the channel.
+       Rf. With fast devices the input rests below the plan's 0.45 V floor
+       (0.35 to 0.41 V), which is listed as open; every row holds there.
      - block_tia prints A0 and the rest levels; function row at every
-       corner.
+       corner and function_fast_low; ``make crossed``.
    * - RV-4
      - The threshold's mismatch sigma was 0.14 fC against 0.04 fC
        budgeted, and device areas explained less than half of it.
@@ -168,7 +169,7 @@ the pending list with its best figure.
    * - RV-8
      - Power at tt left no margin in the plan.
      - medium
-     - The TIA replica runs at 1/40. Power is 2.06 mW at tt.
+     - The TIA replica runs at 1/40. Power is 2.10 mW at tt, extracted.
      - power row.
    * - RV-9
      - At ss_hot the servo sourced 1.2 uA against 2 uA.
