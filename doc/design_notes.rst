@@ -518,10 +518,12 @@ says extracted.
           removed
 
    With the bleeds of 2.14 and the core of 3.5 the firing charge at code 5
-   without mismatch is 1.29, 1.55, 1.80, 1.56 and 1.43 fC at tt, ss_cold,
+   without mismatch is 1.30, 1.55, 1.80, 1.56 and 1.44 fC at tt, ss_cold,
    ss_hot, ff_cold and ff_hot, and the threshold row's mean and 3 sigma span
-   1.16 to 1.71 fC at -40 C and 1.32 to 1.66 fC at 125 C (30 samples), all
+   1.16 to 1.72 fC at -40 C and 1.35 to 1.64 fC at 125 C (30 samples), all
    from ``signoff sim signoff/pewtick.toml --schematic`` over every row.
+   Extracted, the dcshift bench at tt gives 1.51 and 1.59 fC at -40 and
+   125 C, against the plan's 1.2 to 1.4 fC, and 1.38 fC at 27 C.
    The 1 fC pulse gives Gq x A1 x A2 of 56.4 mV/fC at tt, 55.5 at ss_cold,
    46.9 at ss_hot, 42.7 at ff_cold and 46.7 at ff_hot. A2 moves most, from
    0.95 at ff_cold to 1.28 at ss_cold, because the stage 2 pair and the
@@ -550,10 +552,10 @@ says extracted.
           600 um by 1 um load on top gave 30.7 ps at tt and was not kept
 
    On the present cells the jitter is 30.6 ps at tt, 35.7 at ss_cold, 32.7
-   at ss_hot, 22.7 at ff_cold and 27.5 at ff_hot. The slope at tia_out at
-   the s2 crossing is 46 to 74 mV/ns, above the 35 mV/ns of the plan, so the
-   noise sets the figure: at tt the TIA load gives 36 % of the power at s2,
-   the input device 31 % and Rf 8 %. The load's 0.17 V of overdrive is what
+   at ss_hot, 22.6 at ff_cold and 27.4 at ff_hot. The slope at tia_out at
+   the s2 crossing is 57 to 92 mV/ns, above the 35 mV/ns of the plan, so the
+   noise sets the figure: at tt the TIA load gives 38 % of the power at s2,
+   the input device 33 % and Rf 8 %. The load's 0.17 V of overdrive is what
    fits under its cascode at 1.08 V; a quieter load needs more headroom or
    more of the input device's current from elsewhere, and power has 0.3 mW
    left.

@@ -152,7 +152,7 @@ the pending list with its best figure.
      - high
      - Stage 1's input capacitance is 83 to 93 fF, the servo's share of
        the noise power is 6 to 7 %, and the slope at tia_out at the s2
-       crossing is 46 to 74 mV/ns. The TIA's own load and input device
+       crossing is 57 to 92 mV/ns. The TIA's own load and input device
        now set the noise, and the jitter row stays open.
      - jitter row; the jitter bench prints the five largest sources, the
        servo's share and the slope at tia_out.
