@@ -594,3 +594,36 @@ listed in the pending list:
   plan's 12, and stays above the specification's 10 everywhere;
 - the servo's offset and block_servo's noise miss their budgets as at the
   locked corners (5.11, 8.3).
+
+10. Benches and planted faults
+------------------------------
+
+10.1 Threshold bench cost
+   A threshold sample took about 75 s on the schematic: each search step
+   ran a 30 ns transient at 20 ps and re-read the kit's models through
+   alterparam and reset. The pulse is now changed with alter, the window
+   is 12 ns and the search starts from the static threshold, which gave
+   25 s a sample with firing charges within 0.0002 fC. With the drawn
+   cells extracted a sample took about 115 s, so the step was raised from
+   30 to 60 ps, which halved it and moved one extracted sample's firing
+   charge by 0.0006 fC (tt, -40 C).
+
+10.2 Noise sources of extracted cells
+   With the cells extracted the jitter bench's summary holds about 6,000
+   noise sources, and finding the leaf sources by comparing every name with
+   every other took minutes. The parents are now collected from the
+   names' prefixes in one pass, which gives the same shares in about 1 s.
+
+10.3 Servo fault hidden by the drawn servo
+   Once the servo had its layout key, the channel simulated it from its GDS,
+   and the planted swap of the OTA inputs, which changed only the
+   schematic, no longer moved function_tt (0 errors in a patched copy).
+   The patch now swaps the inputs in the schematic and in layout/servo.tcl
+   alike and rebuilds the layout, and function_tt misses 7 events under it.
+
+10.4 Fixed threshold of the servo-removed copy
+   The copy's fixed threshold, a 29 nA sink below vref_bl, was sized on the
+   first-cut TIA. With the new TIA it fired at 3.2 fC at tt and 27 C
+   without mismatch, because the replica now rests a few mV below the TIA
+   output. A small PMOS source above vref_bl now sets it, centred at
+   1.21 fC.
