@@ -1,0 +1,132 @@
+Pewtick model discriminator run
+
+* ----------------------------------------------------------------------
+* model_disc.sp    Discriminator threshold, gains, delay and ladder codes
+* ----------------------------------------------------------------------
+
+* vbase, the TIA's baseline, comes with the input waveform from
+* tia_drop.inc, which the model bench writes from the TIA run.
+
+.options method=gear reltol=1e-4 noinit
+
+* ----------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------
+vsupply  vdd  0  {vdd}
+vground  vss  0  0
+iref     vdd  iref  10u
+xbias    iref  ib_tia  ib_s1  ib_s2  ib_srv  ibn  ibp  vdd  vss  bias
+
+* TIA bias into one load finger, as in the TIA
+xdio_tia  ib_tia  ib_tia  vdd  vdd  sg13_lv_pmos w=7.5u l=0.5u ng=1
+
+* ----------------------------------------------------------------------
+* Input
+* ----------------------------------------------------------------------
+* inp carries the TIA's 15 fC response scaled to 2.5, 6, 15 and 40 fC,
+* 20 ns apart from 10 ns on, then a 0.4 ns pulse at 90 ns for the
+* shortest output. The offset source plays the servo. The model bench
+* writes the waveform into tia_drop.inc from the TIA run.
+vbase     base     vss      {vbase}
+voffset   shifted  base     0
+.include tia_drop.inc
+vinn      inn      base     0
+
+* ----------------------------------------------------------------------
+* Both stages and the ladder at code 5
+* ----------------------------------------------------------------------
+xs1       inp  inn  s1p  s1n  ib_s1  vdd  vss                    disc_stage1
+xs2       s1p  s1n  s2   out  vtrip  ib_s2  vdd  vss             disc_stage2
+xlad      vtrip  thr0  thr1  thr2  thr3  vtarget  ibn  ibp  vdd  vss  ladder
+
+* code pins from one source, swept for the ladder's codes
+vcode     code  vss  5
+bthr0     thr0  vss  v = {vdd}*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.01))
+bthr1     thr1  vss  v = {vdd}*(floor(v(code)/2+0.01) - 2*floor(v(code)/4+0.01))
+bthr2     thr2  vss  v = {vdd}*(floor(v(code)/4+0.01) - 2*floor(v(code)/8+0.01))
+bthr3     thr3  vss  v = {vdd}*floor(v(code)/8+0.01)
+
+* ----------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------
+* Wire loads as on the channel top, the servo's input on s2 and the next
+* gate on out. The servo's integrator is held, since it cannot move over
+* a pulse and has no rest level without its loop.
+cw_s1p      s1p      vss  5f
+cw_s1n      s1n      vss  5f
+cw_s2       s2       vss  10f
+cw_s2_srv   s2       vss  5f
+xsrv        s2  vtarget  vc_hold  in_hold  ib_srv  vdd  vss  servo
+vvc         vc_hold  vss  0.6
+vin_hold    in_hold  vss  0.45
+cw_vtrip    vtrip    vss  15f
+cw_vtarget  vtarget  vss  10f
+cw_out      out      vss  20f
+cload       out      vss  50f
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(inp) v(out) v(s2) v(vtrip) v(vtarget) v(s1p) v(s1n) v(vdd)
+op
+set supply = $&v(vdd)
+
+* The waveform source stays at zero for the dc and ac runs.
+* ----------------------------------------------------------------------
+* Threshold at the input
+* ----------------------------------------------------------------------
+* The rest level is where s2 meets vtarget, and the threshold is the
+* further drop at the input that brings s2 to vtrip.
+dc voffset -0.06 0.06 0.25m
+let s2_above  = v(s2) - v(vtrip)
+let s2_target = v(s2) - v(vtarget)
+meas dc offset_target when s2_target=0
+meas dc offset_trip   when s2_above=0
+let vth_in   = offset_target - offset_trip
+let s1_swing = vecmax(abs(v(s1p) - v(s1n)))
+echo "vth_in_v = $&vth_in"
+echo "s1_swing_v = $&s1_swing"
+set rest_offset = $&offset_target
+set vth_in      = $&vth_in
+
+* ----------------------------------------------------------------------
+* Gains at the rest level
+* ----------------------------------------------------------------------
+alter voffset dc = $rest_offset
+alter vdrop acmag=1
+ac dec 10 100k 1meg
+let s1d    = v(s1p) - v(s1n)
+let a1_vec = mag(s1d)/mag(v(inp))
+let a2_vec = mag(v(s2) - v(vtrip))/mag(s1d)
+let a1    = a1_vec[0]
+let a2_ac = a2_vec[0]
+echo "a1 = $&a1"
+echo "a2_ac = $&a2_ac"
+alter vdrop acmag=0
+
+* ----------------------------------------------------------------------
+* Ladder codes
+* ----------------------------------------------------------------------
+dc vcode 0 15 1
+let vp = v(vtarget) - v(vtrip)
+let index = 0
+while index lt 16
+  let value = vp[index]
+  echo "vp_code_$&index = $&value"
+  let index = index + 1
+end
+let vtrip_code5 = v(vtrip)[5]
+echo "vtrip_v = $&vtrip_code5"
+
+* ----------------------------------------------------------------------
+* Delay against overdrive
+* ----------------------------------------------------------------------
+* The fit finds the crossings in disc_pulses.txt.
+tran 5p 100n 0 50p
+linearize v(inp) v(out)
+wrdata disc_pulses.txt v(inp) v(out)
+.endc
+
+.end
