@@ -569,6 +569,252 @@ says extracted.
    1.85 pA/sqrt(Hz) against a budget of 1, although the servo's share at s2
    is 6 to 7 %, inside the 10 % allowed.
 
+8.4 Plan budgets
+   Five budgets of the plan are missed by the present cells and stand in
+   the pending list. The figures below come from the block benches on
+   the schematic at the five locked corners (``benches/blocks.toml``) and
+   at the six crossings of section 9 (``benches/crossed.toml``), and from
+   stage 1's own sign-off (``signoff/disc_stage1.toml``), extracted where
+   marked. The TIA, stage 1 and the servo are drawn, so their attempts
+   were made on copies of the cells outside the project and simulated as
+   schematics. No attempt met its budget with every other figure held,
+   and no cell was changed.
+
+   TIA input rest level (tia_baseline_fast)
+      The TIA input rests one gate-source voltage of the input device
+      (xn1, 240 um by 0.13 um) above ground. The device runs near weak
+      inversion, so its threshold sets the level, and the higher current
+      that the constant-gm core gives when fast and hot (1.51 mA in the
+      amplifier at ff_hot against 0.94 mA at tt) adds little. in_v is
+      0.374 V at ff_hot and 0.354 to 0.410 V at the fast crossings,
+      against 0.541 V at ss_cold (block_tia, schematic). The other end is
+      held by the output, which rests about 90 mV above the input through
+      the level-shift sink. It reaches 0.628 V at ss_cold, 2 mV under its
+      ceiling of vdd - 0.45 V, and stage 1 needs at least 0.55 V there
+      for 0.12 V at its tail (block_disc). Raising the floor at ff_hot
+      therefore needs the input level to move about 75 mV less between the
+      two corners, not a shift of both.
+
+      The attempts on the rest level are listed below.
+
+      .. list-table:: Attempts on the TIA input floor
+         :header-rows: 1
+
+         * - Attempt
+           - Change
+           - Figure
+         * - 1
+           - input device 96 um wide (forty 2.4 um fingers), replica finger
+             to match
+           - in_v 0.466 V at ff_hot, 0.439 V at ff_wcs_hot; out_v 0.692 V
+             at ss_cold; A0 21.6 and Gq 3.47 mV/fC at ss_hot (block_tia,
+             schematic)
+         * - 2
+           - input device 48 um wide and the level-shift sink halved,
+             replica to match
+           - in_v 0.519 to 0.687 V at every corner and crossing; A0 15.2
+             at ss_hot and at most 21.3, Gq 2.57 to 3.48 mV/fC; out_v
+             0.722 V at ss_cold (block_tia, schematic)
+         * - 3
+           - 60 ohm rppd in the input device's source, 2.4 kohm under the
+             replica finger
+           - in_v 0.463 V at ff_hot, 0.433 V at ff_wcs_hot; A0 14.6 and Gq
+             2.36 mV/fC at ss_hot; out_v 0.665 V at ss_cold (block_tia,
+             schematic)
+
+      Each attempt lifts the fast end only by lowering the input device's
+      gm, and with it A0, which the TIA's own sign-off holds at 20 or more
+      and the plan at 25 to 40. Each also lifts ss_cold past the output
+      ceiling. The best figure is that of the present cell.
+
+   Trip-point window (vtrip_window_slow_high)
+      vtrip is the trip point of stage 2's self-biased replica inverter
+      (3 um NMOS and 15 um PMOS at 0.6 um). Both devices are near
+      threshold there, so vtrip follows about half of the supply: it is
+      0.507 V at ss_cold (1.08 V) and 0.630 V at ss_cold_high (1.32 V),
+      with the same process and temperature. Process and temperature add
+      24 to 35 mV at each supply. Over the locked corners vtrip spans 0.507
+      to 0.662 V, so ff_cold (0.627 V) and ff_hot (0.662 V) are above the
+      window as well as the slow crossings at 1.32 V (0.630 V), and over
+      the crossings it spans 0.531 to 0.630 V (block_disc, schematic). The
+      plan states its headroom table at 1.08 V, where vtrip is 0.507 to
+      0.531 V. A 100 mV window over 1.08 to 1.32 V needs the slope against
+      the supply cut from 0.51 to under 0.27, which needs the PMOS side of
+      all three matched inverters degenerated or current-limited. Both
+      lower the inverters' gm, which sets A2 and the dynamic part of the
+      threshold.
+
+      The attempts on the window are listed below.
+
+      .. list-table:: Attempts on the vtrip window
+         :header-rows: 1
+
+         * - Attempt
+           - Change
+           - Figure
+         * - 1
+           - 1.5 kohm rppd between vdd and the PMOS of each of the three
+             inverters, PMOS 30 um wide
+           - vtrip 0.506 to 0.623 V over the locked corners and 0.509 to
+             0.609 V over the crossings; inverter gm 0.47 mS and delay at
+             10 mV of overdrive 1.99 ns at ss_hot, against 0.56 mS and
+             1.67 ns (block_disc, schematic)
+         * - 2
+           - 3 kohm rppd and 60 um PMOS
+           - vtrip 0.501 to 0.591 V over the locked corners, 0.489 V at
+             ff_wcs_hot; A2 1.56 at tt and 1.54 at ff_hot against the plan's
+             1 to 1.5; inverter gm 0.41 mS, delay 2.57 ns and recovery from
+             0.5 V of overdrive 6.2 ns at ss_hot, against 2.6 ns
+             (block_disc, schematic)
+         * - 3
+           - PMOS headers above each inverter at eight times a 10 uA copy
+             of the constant-gm current on ib_s2
+           - vtrip 0.491 to 0.592 V over the locked corners and 0.488 to
+             0.584 V over the crossings, below 0.50 V at ss_cold, ss_hot,
+             ff_hot_low and ff_wcs_hot; A2 0.94 at ff_cold and 1.52 at
+             ss_bcs; inverter gm
+             0.42 mS at ss_hot (block_disc, schematic)
+
+      disc_stage2 is not drawn, so a change could have been kept, but
+      none held the window at every corner together with A2 and the
+      stage's speed. The cell is unchanged.
+
+   Stage 1 gain ceiling (stage1_gain_ceiling)
+      A1 is gm x R of the cascoded pair, set by the constant-gm tail and
+      the 8.9 kohm loads. At 1.32 V the cascodes have room and A1 is
+      12.39 at ff_hot (stage1, schematic), 12.47 extracted. At 1.08 V,
+      with the same devices, temperature and passives (ff_hot_low), it is
+      10.09, 10.04 extracted. There the pair's drains sit at 0.476 V and the
+      loads' outputs at 0.567 V, so the cascodes have 91 mV across them
+      against 227 mV at 1.32 V and leave saturation. The spread from the
+      supply alone, 1.23 to 1, is wider than the window's 1.2 to 1, so
+      lower loads cannot meet both ends without more room at 1.08 V. The
+      other locked corners lie between, from 10.76 at ss_cold to 11.48 at
+      tt, and the other crossings from 10.19 to 12.35 (stage1 and
+      stage1_gain, schematic).
+
+      The attempts on the ceiling are listed below.
+
+      .. list-table:: Attempts on the stage 1 gain ceiling
+         :header-rows: 1
+
+         * - Attempt
+           - Change
+           - Figure
+         * - 1
+           - loads 8.6 kohm (32.8 um) in place of 8.9 kohm
+           - A1 10.37 to 12.02 over the locked corners, 10.25 at
+             ff_hot_low, 9.84 at ss_bcs_cold (stage1 and stage1_gain,
+             schematic)
+         * - 2
+           - loads 8.6 kohm and cascode bias resistor 24 kohm in place of
+             34 kohm
+           - A1 10.28 to 11.93 over the locked corners, 10.55 at
+             ff_hot_low, 9.74 at ss_bcs_cold (stage1 and stage1_gain,
+             schematic); 9.95 at ff_cold (block_disc, schematic)
+         * - 3
+           - loads 8.6 kohm and bleeds 18 um in place of 15 um
+           - A1 9.20 at ss_cold and ff_cold, 7.64 at ss_bcs_cold (stage1
+             and stage1_gain, schematic)
+
+      Attempt 2 holds the window at the five locked corners on the
+      schematic, but misses the specification's 10 at ss_bcs_cold and in
+      block_disc at ff_cold, and its 11.93 at ff_hot is 0.07 under 12,
+      where extraction added 0.08 to the present cell.
+
+   Servo offset (servo_offset)
+      The systematic offset of the five-transistor OTA is the difference
+      between vc, which rests where the output PMOS gives the rest current,
+      and the mirror diode (ota_d), divided by the OTA's gain. In
+      block_servo at 3 uA of rest sink the difference is +49, +15, +110,
+      -4 and +99 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the
+      gain is 57, 55, 41, 76 and 51. The gain is set by the pair's own
+      output conductance, with gm over gds of 43 to 81 at 80 to 97 nA
+      against 157 to 825 for the mirror (operating point of the
+      block_servo deck, schematic). The offset is 0.89, 0.27, 3.04, 0.05
+      and 1.88 mV, and up to 2.46 mV over the crossings (ff_hot_low). A
+      mirror centred in the 114 mV span would still need a gain of 57 at
+      every corner, so both terms must move.
+
+      The attempts on the offset are listed below. The first three are
+      those of 5.5 and 5.11.
+
+      .. list-table:: Attempts on the servo offset
+         :header-rows: 1
+
+         * - Attempt
+           - Change
+           - Figure
+         * - 1
+           - two-stage integrator (5.5)
+           - offset removed, but not the five-transistor OTA that the
+             specification names; set aside
+         * - 2
+           - PMOS output source at the mirror load's current density (5.5)
+           - s2 2 to 4 mV from vtarget after start-up (startup, schematic)
+         * - 3
+           - mirror length chosen to centre the channel's case (5.11)
+           - 0.2 to 3.2 mV (block_servo, schematic)
+         * - 4
+           - input pair 40 um long in place of 20 um (100 um2 each)
+           - 0.05 to 2.36 mV, worst at ss_hot, and 1.97 mV at ff_hot_low
+             (block_servo, schematic); output noise 1.35 to 2.03
+             pA/sqrt(Hz); channel servo margin 54.3 deg at ss_cold against
+             60 (loop, schematic)
+
+      The longer pair raises the gain at ss_hot from 41 to 52, but its
+      doubled gate capacitance behind the servo's 20 kohm input resistor
+      costs the loop margin of 5.13.
+
+   Servo output noise (servo_noise_budget)
+      block_servo's output noise at 1 MHz is 1.25 to 1.85 pA/sqrt(Hz) over
+      the locked corners and crossings, worst at ff_hot (schematic). At tt
+      the output source's two 9.5 kohm bars give 27 % of the power, the
+      sink's two 18 kohm bars 19 %, the sink's reference branch (xmp_copy,
+      xmp_fixed, xmn_fixed) 25 % through a gate filter whose 400 kHz corner
+      passes it at 1 MHz, and the output PMOS 12 %. At ff_hot the shares
+      are 24, 17, 27 and 12 % (.noise contributors of the block_servo
+      deck, schematic). A fully degenerated source makes about 4kT/R of
+      current noise. The sink's 36 kohm alone gives 0.68 pA/sqrt(Hz) at
+      27 C, and the output source's 19 kohm, the most that leaves 2 uA of
+      source at 0.75 V and 1.08 V, gives 0.93 pA/sqrt(Hz), so the two
+      degenerations reach 1.15 pA/sqrt(Hz) before any device. The servo's
+      share of the noise at s2 is 6 to 7 % (8.3), inside the 10 % that the
+      plan allows.
+
+      The attempts on the noise are listed below. The first two are those
+      of 5.7 and 5.8.
+
+      .. list-table:: Attempts on the servo noise
+         :header-rows: 1
+
+         * - Attempt
+           - Change
+           - Figure
+         * - 1
+           - 12 um output device (5.7)
+           - most of the device's noise removed, but the loop railed at
+             ss_cold; not kept
+         * - 2
+           - 48 um by 0.2 um output source (5.8), the present cell
+           - 1.25 to 1.85 pA/sqrt(Hz) (block_servo, schematic); servo
+             share at s2 5.7 to 7.0 % (jitter, schematic)
+         * - 3
+           - sink gate filter of 400 kohm and 4 pF in place of 200 kohm and
+             2 pF
+           - 1.06 to 1.48 pA/sqrt(Hz), worst at ff_hot; source 4.0 uA at
+             ss_hot (block_servo, schematic) and channel servo margin
+             63.3 deg at ss_cold (loop, schematic), both as before
+         * - 4
+           - attempt 3 with the output source's degeneration 28.5 kohm in
+             place of 19 kohm
+           - 0.93 to 1.31 pA/sqrt(Hz); source 0.39 uA at ss_hot and
+             0.55 uA at ss_cold against 2 uA (block_servo, schematic)
+
+      Attempt 3 lowers the noise at every corner and holds the servo's
+      other figures, but does not reach the budget, and the servo is
+      drawn, so it was not applied.
+
 9. Crossed corners
 ------------------
 
@@ -589,11 +835,13 @@ listed in the pending list:
   the fast input device needs less Vgs;
 - vtrip is 0.630 V at the slow crossings at 1.32 V and -40 C against a
   window of 0.50 to 0.60 V, since the self-biased replica follows the
-  supply; s2 and the ladder keep their headroom there;
+  supply, and it lies above the window at the locked ff_cold and ff_hot
+  corners too (8.4); s2 and the ladder keep their headroom there;
 - stage 1's A1 reaches 12.35 with fast devices and wcs passives, above the
-  plan's 12, and stays above the specification's 10 everywhere;
+  plan's 12, as it does at the locked ff_hot corner (8.4), and stays above
+  the specification's 10 everywhere;
 - the servo's offset and block_servo's noise miss their budgets as at the
-  locked corners (5.11, 8.3).
+  locked corners (5.11, 8.3, 8.4).
 
 10. Benches and planted faults
 ------------------------------
