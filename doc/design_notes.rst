@@ -776,11 +776,12 @@ says extracted.
       are 24, 17, 27 and 12 % (.noise contributors of the block_servo
       deck, schematic). A fully degenerated source makes about 4kT/R of
       current noise. The sink's 36 kohm alone gives 0.68 pA/sqrt(Hz) at
-      27 C, and the output source's 19 kohm, the most that leaves 2 uA of
-      source at 0.75 V and 1.08 V, gives 0.93 pA/sqrt(Hz), so the two
-      degenerations reach 1.15 pA/sqrt(Hz) before any device. The servo's
-      share of the noise at s2 is 6 to 7 % (8.3), inside the 10 % that the
-      plan allows.
+      27 C and the output source's 19 kohm 0.93 pA/sqrt(Hz), so the two
+      degenerations make 1.15 pA/sqrt(Hz) before any device. The sink
+      must carry 7 uA at every corner, and attempt 4 below shows that the
+      source's degeneration cannot grow by half without losing the 2 uA
+      of source at 1.08 V. The servo's share of the noise at s2 is 6 to
+      7 % (8.3), inside the 10 % that the plan allows.
 
       The attempts on the noise are listed below. The first two are those
       of 5.7 and 5.8.
