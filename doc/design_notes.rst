@@ -637,8 +637,8 @@ says extracted.
       to 0.662 V, so ff_cold (0.627 V) and ff_hot (0.662 V) are above the
       window as well as the slow crossings at 1.32 V (0.630 V), and over
       the crossings it spans 0.531 to 0.630 V (block_disc, schematic). The
-      plan states its headroom table at 1.08 V, where vtrip is 0.507 to
-      0.531 V. A 100 mV window over 1.08 to 1.32 V needs the slope against
+      plan states its headroom table at 1.08 V in the slow corners, and at
+      1.08 V vtrip is 0.507 to 0.531 V. A 100 mV window over 1.08 to 1.32 V needs the slope against
       the supply cut from 0.51 to under 0.27, which needs the PMOS side of
       all three matched inverters degenerated or current-limited. Both
       lower the inverters' gm, which sets A2 and the dynamic part of the
@@ -672,8 +672,7 @@ says extracted.
            - vtrip 0.491 to 0.592 V over the locked corners and 0.488 to
              0.584 V over the crossings, below 0.50 V at ss_cold, ss_hot,
              ff_hot_low and ff_wcs_hot; A2 0.94 at ff_cold and 1.52 at
-             ss_bcs; inverter gm
-             0.42 mS at ss_hot (block_disc, schematic)
+             ss_bcs; inverter gm 0.42 mS at ss_hot (block_disc, schematic)
 
       disc_stage2 is not drawn, so a change could have been kept, but
       none held the window at every corner together with A2 and the
@@ -684,9 +683,11 @@ says extracted.
       the 8.9 kohm loads. At 1.32 V the cascodes have room and A1 is
       12.39 at ff_hot (stage1, schematic), 12.47 extracted. At 1.08 V,
       with the same devices, temperature and passives (ff_hot_low), it is
-      10.09, 10.04 extracted. There the pair's drains sit at 0.476 V and the
-      loads' outputs at 0.567 V, so the cascodes have 91 mV across them
-      against 227 mV at 1.32 V and leave saturation. The spread from the
+      10.09, 10.04 extracted. There the pair's drains sit at 0.476 V and
+      the loads' outputs at 0.567 V, so the cascodes have 91 mV across
+      them against 227 mV at 1.32 V, less than the 4 UT (137 mV at 125 C)
+      that saturation in weak inversion needs (operating point of the
+      stage1 deck, schematic). The spread from the
       supply alone, 1.23 to 1, is wider than the window's 1.2 to 1, so
       lower loads cannot meet both ends without more room at 1.08 V. The
       other locked corners lie between, from 10.76 at ss_cold to 11.48 at
@@ -762,9 +763,9 @@ says extracted.
              pA/sqrt(Hz); channel servo margin 54.3 deg at ss_cold against
              60 (loop, schematic)
 
-      The longer pair raises the gain at ss_hot from 41 to 52, but its
-      doubled gate capacitance behind the servo's 20 kohm input resistor
-      costs the loop margin of 5.13.
+      The longer pair raises the gain at ss_hot from 41 to 52, but the
+      channel's servo loop then has 54.3 deg of margin at ss_cold against
+      63.3 deg with the present pair (loop, schematic).
 
    Servo output noise (servo_noise_budget)
       block_servo's output noise at 1 MHz is 1.25 to 1.85 pA/sqrt(Hz) over
