@@ -11,7 +11,7 @@ BLOCKS  := benches/blocks.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-.PHONY: all channel test gain blocks crossed mismatch-split servo-removed layout layout-png clean
+.PHONY: all channel test gain blocks crossed mismatch-split servo-removed scan layout layout-png clean
 
 # main benches at the typical corner
 # One signoff call runs all three, prints every row and exits non-zero
@@ -57,6 +57,13 @@ mismatch-split: layout
 # threshold spread with and without the servo, 30 samples at -40 and 125 C
 servo-removed: layout
 	tclsh benches/servo_removed.tcl -samples 30 -cores $(CORES) -signoff $(SIGNOFF)
+
+# charge scan of the model at tt, ss_hot and ff_cold with walk correction
+# Each corner's parameters come from a run of the model bench, and the
+# transistors are checked at 2.5, 15 and 100 fC at tt. Results go to
+# build/scan/.
+scan: layout
+	tclsh model/scan.tcl -cores $(CORES) -signoff $(SIGNOFF)
 
 # drawn cells from their Magic scripts
 # Magic exits cleanly after a script error, so a missing GDS is the failure.
