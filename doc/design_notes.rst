@@ -877,3 +877,179 @@ listed in the pending list:
    without mismatch, because the replica now rests a few mV below the TIA
    output. A small PMOS source above vref_bl now sets it, centred at
    1.21 fC.
+
+11. Real-number model
+---------------------
+
+11.1 Equations and parameters
+   The model in model/ has one SystemVerilog module a block, stepped at
+   1 ps by forward Euler. The TIA is an amplifier of gain A0 with one pole
+   tau, closed by Rf around an input node of capacitance Cin, with the
+   output clipped at the floor seen on a 100 fC pulse, so its two poles
+   come from the loop and its charge gain Gq from the response. Each
+   discriminator stage has its gain (A1, A2) and one pole tau_d. out is
+   asserted t_rise after s2 falls below vtrip, released t_fall after it
+   returns, and held for at least t_min, so the delay's dependence on
+   overdrive comes from the two stage poles ahead of the threshold. The
+   servo integrates s2 against vtarget at k_int, limited to its slew, and
+   turns vc into current through gm_out up to its largest output. The
+   ladder gives Vp_zero plus Vp_step a code. At rest every state starts at
+   the equilibrium that the servo holds.
+
+   The table gives the source of each parameter in the model bench
+   (benches/model.tcl), which runs at each corner with the drawn cells
+   extracted.
+
+   .. list-table:: Model parameters and their block runs
+      :header-rows: 1
+
+      * - Parameter
+        - Block run
+        - Method
+      * - A0, Rf
+        - model_tia.sp, ac
+        - A0 from v(out)/v(in) at 100 kHz, Rf from the transimpedance z0
+          as z0 (1 + A0) / A0
+      * - tau, Cin
+        - model_tia.sp, 15 fC bench pulse
+        - least squares on the leading edge, from the start of the pulse
+          to the peak
+      * - v_rest, v_floor, vref_bl
+        - model_tia.sp, op and 100 fC pulse
+        - levels
+      * - A1
+        - model_disc.sp, ac at the rest level
+        - s1p - s1n over inp
+      * - A2
+        - model_disc.sp, dc
+        - Vp at code 5 over A1 and the input step that takes s2 from
+          vtarget to vtrip, so that Vp / (A1 A2) is the static threshold
+      * - tau_d, t_rise, t_fall
+        - model_disc.sp, transient
+        - the TIA's 15 fC response scaled to 2.5, 6, 15 and 40 fC at the
+          input; tau_d by golden section on the spread of the rise
+          residuals, the delays as their means
+      * - t_min
+        - model_disc.sp, transient
+        - out's width for a 0.4 ns pulse 100 mV beyond the rest level
+      * - vtrip, Vp_zero, Vp_step
+        - model_disc.sp, dc over the codes
+        - vtrip at code 5 and a line through vtarget - vtrip
+      * - k_int, slew, gm_out, v_offset
+        - model_servo.sp
+        - vc's slope on a 2 mV and a 0.3 V step of s2, the output
+          current's change over vc's, the balance of a dc sweep
+
+   The figures of ``signoff sim signoff/pewtick.toml model -j 5`` (drawn
+   cells extracted) are given below. model_toa is the model's leading-edge
+   delay at 15 fC and channel_toa that of the transistor channel.
+
+   .. list-table:: Model bench at the five corners (extracted core)
+      :header-rows: 1
+
+      * - Corner
+        - Gq (mV/fC)
+        - A0
+        - A1
+        - A2
+        - tau_d (ps)
+        - model_toa (ps)
+        - channel_toa (ps)
+        - delay_error (ps)
+        - qfire (fC)
+      * - tt
+        - 4.43
+        - 32.9
+        - 11.55
+        - 1.30
+        - 706
+        - 1443
+        - 1437
+        - 6.4
+        - 1.20
+      * - ss_cold
+        - 4.17
+        - 29.9
+        - 10.96
+        - 1.43
+        - 918
+        - 1919
+        - 1896
+        - 23.2
+        - 1.39
+      * - ss_hot
+        - 4.12
+        - 30.1
+        - 11.22
+        - 1.25
+        - 1072
+        - 1882
+        - 1882
+        - 0.4
+        - 1.68
+      * - ff_cold
+        - 4.36
+        - 33.0
+        - 11.14
+        - 0.98
+        - 543
+        - 1247
+        - 1240
+        - 6.6
+        - 1.46
+      * - ff_hot
+        - 3.44
+        - 27.7
+        - 12.40
+        - 1.19
+        - 658
+        - 1300
+        - 1300
+        - 0.5
+        - 1.51
+
+   The model's firing charge at code 5 sits 0.18 fC below the dcshift
+   bench's 1.38 fC at tt (extracted). The two stage poles give less of a
+   dynamic part near threshold than the transistors, whose first stage is
+   no longer linear there, and the fit is made from 2.5 fC up.
+
+11.2 Failures while fitting
+   Each was found on the model bench and mended as follows.
+
+   * The first discriminator model fired when the integral of the
+     overdrive since the crossing reached a constant, fitted on steps of
+     2 to 64 mV. The step delays fell as the inverse square root of the
+     overdrive (2075 ps at 2 mV, 767 ps at 64 mV, tt), as two poles give,
+     and the model was 90 ps late at 15 fC. Two linear stage poles fitted on
+     the same steps were 46 ps late, because a step starts the stages from
+     rest while the TIA's edge moves them before the crossing. The fit now
+     drives the block with the TIA's own waveform.
+   * The discriminator run was 29 ps faster than the channel at ss_hot at
+     15 fC. A 5 fF capacitor stood for the servo on s2, and the channel's
+     wire loads were missing. The servo cell with its integrator held and
+     the channel top's wire loads brought the run within 2 ps of the
+     channel.
+   * The discriminator run took 4.6 minutes at tt with a PWL point every
+     5 ps, since ngspice cuts its step at each point. A point every 100 ps
+     on the pulse and every 1 ns on its tail gave 80 s and moved the
+     delays by less than 1 ps.
+   * The TIA fit first took the 100 fC pulse's floor as the 15 fC peak.
+     The peak is now searched within 10 ns of the pulse.
+   * At ss_cold a 0.2 ns input pulse 80 mV beyond the rest level gave no
+     output, so t_min could not be read. The pulse is 0.4 ns and 100 mV.
+   * ngspice prints each meas result under its own name, so a figure
+     echoed under a meas name appeared twice and the reader refused it.
+     The meas vectors now have other names.
+   * The feedback-resistor fault was first planted at 15 um. The TIA's
+     rest then fell 60 mV, the servo needed 12 uA against its 8.3 uA, and
+     the model fired with no pulse, so the row failed by a crash instead of
+     by its figure. At 23 um the fault gives Gq 3.45 mV/fC and a firing
+     charge of 1.81 fC at tt, with the model still 4.1 ps from the
+     transistors (signoff sim on a patched copy).
+
+11.3 The model's firing-charge row
+   model_firing holds the model's firing charge at code 5 inside the
+   threshold_corners window. It misses at ss_hot (1.68 fC) and ff_hot
+   (1.51 fC). threshold_corners misses on the transistors too (1.38 to
+   1.91 fC extracted, worst at ss_hot) for the causes of 8.1, so the row
+   stands in the pending list with that row and its attempts.
