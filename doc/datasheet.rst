@@ -1,0 +1,706 @@
+Pewtick datasheet
+=================
+
+1. Design
+---------
+
+Pewtick is the timing front end of one avalanche-photodiode channel of a
+lidar receiver, on IHP SG13G2 with sg13_lv MOS, rppd resistors and cap_cmim
+capacitors. The photodiode's anode is on ``in`` and its cathode on the
+external high-voltage bias, so signal and ambient current flow into ``in``.
+A shunt-feedback TIA turns the diode's charge into a falling pulse on
+tia_out. A two-stage continuous-time leading-edge discriminator drives
+``out`` high while the pulse is over threshold, so the rising edge is the
+time of arrival and the width is the time over threshold.
+
+The block diagram shows the signal path and the servo loop around it.
+
+::
+
+    in ──┬────────► TIA ──tia_out──► stage 1 ──► stage 2 ──s2──► inverter ──► out
+         │           │ vref_bl ────────►┘                  │
+      3.5 pF         │                                     ▼
+     (sensor)        └◄── i_servo ◄── servo (OTA + cmim) ◄─┤
+                                           ▲               │
+                        thr[3:0] ─► ladder ┘ vtarget   vtrip (replica inverter)
+                        iref ─────► bias ─► every block (constant-gm core for the gain devices)
+
+The TIA is a cascoded common-source NMOS stage with a cascoded PMOS load and
+an rppd feedback resistor Rf of about 12 kohm. Its open-loop gain A0 is set
+by RL, two 9.1 kohm rppd from vdd and vss whose Thevenin level sits near the
+output's rest level, in parallel with Rf. The input device takes its current
+from a constant-gm core, so A0 is close to gm1 x (RL || Rf), a ratio of
+rppd resistors, and holds over temperature. A 6.7 uA sink from the input
+lifts the output's rest level through Rf. A one-finger replica of the
+amplifier, at 1/40 of its current with 4 Rf in feedback, gives vref_bl
+behind an RC of about 135 ns.
+
+Stage 1 is an NMOS pair with NMOS cascodes and rppd loads, which compares
+tia_out with vref_bl at a gain of at least 10. PMOS bleeds carry about half
+of each branch to keep the cascodes in saturation at 1.08 V. The tail
+follows the constant-gm core, and the gain is gm x R. Stage 2 is a pair split
+1:3 into a PMOS mirror, loaded on s2 by a self-biased inverter equal to the
+output inverter and to the replica inverter that makes vtrip. At balance s2
+therefore sits at vtrip, the output inverter's trip point.
+
+The baseline servo, the technique that sets the design apart, holds the
+threshold. A five-transistor OTA with a weak-inversion pair integrates the difference
+between s2 and vtarget on a 6 pF cap_cmim, and the integrator drives a
+degenerated PMOS source into ``in`` against a fixed 8 uA sink. At rest s2
+sits one programmed offset Vp above vtrip, whatever the offsets of the TIA
+and both stages, the temperature or the diode's DC current. What remains
+is the servo's own offset and the mismatch of the few devices after its
+sense point, referred to charge through the chain gain. The servo reads s2 through a 20 kohm rppd, which
+keeps the pair's gate capacitance off s2 during a pulse.
+
+The 4-bit ladder is an rppd string fed with copies of iref from vtrip, with
+a transmission-gate tree on thr0 to thr3 that selects vtarget. The bias
+block holds a constant-gm core on an rppd resistor, started from iref, which
+biases the TIA input device and the stage 1 tail, and cascoded iref
+mirrors for the servo and the ladder. Stage 2's tail copies the replica
+inverter's current instead, which holds its gain over process and supply.
+
+The firing charge is Vp over the chain gain Gq x A1 x A2, plus a dynamic
+part that the output inverter needs to switch.
+
+2. Ports
+--------
+
+The channel top ``pewtick`` has the following ports.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - ground
+     - ground and substrate
+   * - in
+     - analog input
+     - photodiode anode, current into the pin
+   * - iref
+     - analog input
+     - reference current, 10 uA into the pin
+   * - thr0 to thr3
+     - CMOS input
+     - threshold code, static, thr3 is the MSB
+   * - out
+     - CMOS output
+     - high while the pulse is over threshold
+
+The core subcircuit ``pewtick_core`` also brings out tia_out, fb, rep,
+rep_fb, s2 and s2_servo, so that the loop bench can break the TIA, replica
+and servo loops. The top ties fb to tia_out, rep_fb to rep and s2_servo to
+s2.
+
+3. Operating conditions
+-----------------------
+
+The channel is specified and simulated under the following conditions.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - supply vdd
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - temperature
+     - -40 to 125 C
+   * - iref
+     - 10 uA into the pin
+   * - sensor
+     - 3.5 pF from ``in`` to vss
+   * - signal pulse
+     - triangular current of 1 ns into ``in``, 2.5 to 100 fC
+   * - diode DC current
+     - 0 to 1 uA into ``in``
+   * - load on ``out``
+     - 50 fF
+   * - code pins
+     - static, 0 or vdd through 1 kohm
+
+The sensor pulse and iref are ideal sources, because both stand outside the
+channel. Every row is run at the five corners of the locked limits, listed
+below, unless it names fewer.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - Temperature (C)
+     - rppd, cap_cmim, HBT
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08
+     - 125
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+   * - ff_hot
+     - ff
+     - 1.32
+     - 125
+     - bcs
+
+The function row is also run with fast devices at 125 C and 1.08 V with bcs
+passives (function_fast_low), a crossing outside the five corners.
+
+4. Threshold codes
+------------------
+
+The code on thr3 to thr0 sets vtarget in steps of 0.26 fC of nominal firing
+charge, as the table gives. Code 5 is the 1.3 fC setting.
+
+.. list-table:: Threshold codes
+   :header-rows: 1
+
+   * - Code
+     - thr3 to thr0
+     - Nominal firing charge (fC)
+   * - 0
+     - 0000
+     - 0, at the noise floor, for baseline scans
+   * - 1
+     - 0001
+     - 0.26
+   * - 2
+     - 0010
+     - 0.52
+   * - 3
+     - 0011
+     - 0.78
+   * - 4
+     - 0100
+     - 1.04
+   * - 5
+     - 0101
+     - 1.30
+   * - 6
+     - 0110
+     - 1.56
+   * - 7
+     - 0111
+     - 1.82
+   * - 8
+     - 1000
+     - 2.08
+   * - 9
+     - 1001
+     - 2.34
+   * - 10
+     - 1010
+     - 2.60
+   * - 11
+     - 1011
+     - 2.86
+   * - 12
+     - 1100
+     - 3.12
+   * - 13
+     - 1101
+     - 3.38
+   * - 14
+     - 1110
+     - 3.64
+   * - 15
+     - 1111
+     - 3.90
+
+The channel benches run codes 5 and 15 only. At code 5, s2 rests 59.8 to
+67.8 mV above vtrip over 30 mismatch samples at -40 and 125 C
+(``make servo-removed``, tt, extracted). The firing charge measured at
+code 5 is in sections 5 and 6.
+
+5. Results
+----------
+
+The figure shows the channel's response at code 5.
+
+.. figure:: pulses.png
+   :width: 90 %
+
+   tia_out and s2 on pulses of 2.5, 15 and 100 fC at code 5 (PULSES-RUN).
+
+The table gives every row of the locked limits and of the channel's own
+sign-off configuration at its worst corner, with the range over the five
+corners unless the row names fewer. The schematic column comes from
+``signoff sim signoff/pewtick.toml --schematic`` over every bench, with
+estimated wire loads between the cells. The extracted column comes from the
+whole ``signoff run signoff/pewtick.toml`` that CI makes, in which the TIA,
+stage 1 and the servo are simulated from their extracted layouts
+(capacitance only) and the other cells from their schematics. Note that
+signoff's report labels every figure of the extracted run ``schematic``,
+while its netlists show the extracted cells. Both runs are of the present
+cells and benches.
+
+.. list-table:: Channel results
+   :header-rows: 1
+   :widths: 24 12 24 24 16
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Bench
+   * - missed or extra events, 0.8 to 100 fC, code 5 (function_tt)
+     - 0
+     - 0 at tt
+     - 0 at tt
+     - function
+   * - missed or extra events, code 5 (function)
+     - 0
+     - 0 at every corner
+     - 0 at every corner
+     - function
+   * - missed or extra events, code 15 (function_code15)
+     - 0
+     - 0 at every corner
+     - 0 at every corner
+     - function
+   * - missed or extra events, ff, 125 C, 1.08 V (function_fast_low)
+     - 0
+     - 0
+     - 0
+     - function
+   * - leading-edge jitter at 15 fC (jitter)
+     - 30 ps
+     - 22.6 to 35.7 ps, worst at ss_cold, not met
+     - 23.7 to 36.4 ps, worst at ss_cold, not met
+     - jitter
+   * - jitter, stretch (jitter_stretch)
+     - 15 ps
+     - not met
+     - not met
+     - jitter
+   * - firing charge at code 5, mean and 3 sigma of 30 samples (threshold)
+     - 1.0 to 1.6 fC
+     - 1.16 to 1.72 fC at -40 C, 1.35 to 1.64 fC at 125 C, tt, not met
+     - 1.19 to 1.76 fC at -40 C, 1.41 to 1.74 fC at 125 C, tt, not met
+     - threshold
+   * - firing charge, stretch (threshold_stretch)
+     - 1.15 to 1.45 fC
+     - not met
+     - not met
+     - threshold
+   * - firing charge at code 5 without mismatch (threshold_corners)
+     - 1.11 to 1.49 fC
+     - 1.30 to 1.80 fC, worst at ss_hot, not met
+     - 1.38 to 1.91 fC, worst at ss_hot, not met
+     - dcshift
+   * - threshold shift with 1 uA of DC input (dc_shift)
+     - 0.2 fC
+     - 0.008 to 0.018 fC, worst at ss_hot
+     - 0.009 to 0.019 fC, worst at ss_hot
+     - dcshift
+   * - baseline error 25 ns after 100 fC (recovery)
+     - 0.2 fC
+     - 0.006 to 0.067 fC, worst at ff_hot
+     - 0.016 to 0.063 fC, worst at ff_hot
+     - recovery
+   * - TIA loop phase margin (tia_phase_margin)
+     - 50 deg
+     - 70.3 to 77.2 deg, worst at ff_cold
+     - 69.6 to 77.3 deg, worst at ff_cold
+     - loop
+   * - TIA replica loop phase margin (replica_phase_margin)
+     - 50 deg
+     - 69.0 to 75.4 deg, worst at ff_hot
+     - 67.2 to 70.3 deg, worst at ff_hot
+     - loop
+   * - servo loop phase margin (servo_phase_margin)
+     - 60 deg
+     - 63.3 to 81.4 deg, worst at ss_cold
+     - 63.6 to 80.0 deg, worst at ss_cold
+     - loop
+   * - start-up to within 1 mV of the settled TIA output (startup)
+     - 50 us
+     - 11.4 to 27.1 us, worst at ss_cold
+     - 11.4 to 27.4 us, worst at ss_cold
+     - startup
+   * - s2 against vtarget after start-up (startup_target)
+     - 10 mV
+     - 0.30 to 1.22 mV, worst at ss_cold
+     - 0.29 to 1.23 mV, worst at ss_cold
+     - startup
+   * - wrong events on a 2.5 fC pulse after start-up (startup_fires)
+     - 0
+     - 0 at every corner
+     - 0 at every corner
+     - startup
+   * - constant-gm core current after start-up (startup_core)
+     - 2.5 to 10 uA
+     - 3.54 to 7.28 uA
+     - 3.54 to 7.28 uA
+     - startup
+   * - power at 1.2 V and 27 C (power)
+     - 2.4 mW
+     - 2.096 mW at tt
+     - 2.096 mW at tt
+     - power
+   * - model against transistors, delay at 15 fC (model_delay)
+     - 30 ps
+     - MODEL-FIGURE
+     - MODEL-FIGURE
+     - model
+
+The stretch rows are printed and gate nothing. The rows not met are listed
+with their reasons in section 13.
+
+Each drawn cell has its own sign-off configuration with one row on the cell
+alone, run at the five corners from its extracted layout. Stage 1's row is
+also run at ff, 125 C and 1.08 V with bcs passives. The table gives the
+figures of those runs, each of which ends SIGNOFF PASS.
+
+.. list-table:: Rows of the drawn cells (extracted)
+   :header-rows: 1
+
+   * - Cell
+     - Row
+     - Limit
+     - Figure
+   * - tia
+     - open-loop gain A0 with its real loads (a0)
+     - at least 20
+     - 28.8 to 33.0
+   * - disc_stage1
+     - low-frequency differential gain A1 (a1)
+     - at least 10
+     - 10.04 to 12.47, six corners
+   * - servo
+     - source current at 0.75 V with s2 above vtarget (source)
+     - at least 2 uA
+     - 4.0 to 18.6 uA
+
+These rows have no schematic figure, because a drawn cell's sign-off
+simulates its extracted layout.
+
+Over the five corners a 1 fC pulse gives Gq x A1 x A2 of 42.7 to
+56.4 mV/fC (recovery bench, schematic), lowest at ff_cold, where A2 is
+0.95, and highest at tt.
+
+6. Threshold over temperature and mismatch
+------------------------------------------
+
+Without mismatch the firing charge at code 5 follows the chain gain and the
+dynamic part, which runs from 0.19 to 0.36 fC (dcshift, schematic). The table
+gives the dcshift bench's figures from the schematic run of section 5.
+
+.. list-table:: Firing charge at code 5 without mismatch (dcshift, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Firing charge (fC)
+   * - tt
+     - 1.30
+   * - ss_cold
+     - 1.55
+   * - ss_hot
+     - 1.80
+   * - ff_cold
+     - 1.56
+   * - ff_hot
+     - 1.44
+
+Extracted, the dcshift bench at tt gives 1.51 fC at -40 C, 1.38 fC at
+27 C and 1.59 fC at 125 C, and the sign-off run gives 1.38 to 1.91 fC over
+the corners, worst at ss_hot.
+
+The mismatch row is run with 30 fixed-seed samples at tt at both ends of
+the temperature range. ``make servo-removed`` runs the same bench on the
+channel and on a copy of the channel top with the servo removed, in which
+stage 1 compares tia_out with a fixed level above vref_bl, centred to fire
+at 1.21 fC at tt and 27 C without mismatch. Both runs take the same seeds
+and the drawn cells extracted. The copy has no servo devices, so a seed
+does not give its other devices the same draws as in the channel. The
+table gives the run's figures.
+
+.. list-table:: Firing charge at code 5 with and without the servo (make servo-removed, tt, extracted, 30 samples)
+   :header-rows: 1
+
+   * - Temperature
+     - Servo
+     - Samples that fire
+     - Mean (fC)
+     - 3 sigma (fC)
+     - s2 at rest, sigma (mV)
+   * - -40 C
+     - present
+     - 30 of 30
+     - 1.478
+     - 0.284
+     - 1.9
+   * - -40 C
+     - removed
+     - 17 of 30
+     - 1.58
+     - 2.93
+     - 65.9
+   * - 125 C
+     - present
+     - 30 of 30
+     - 1.577
+     - 0.165
+     - 1.7
+   * - 125 C
+     - removed
+     - 23 of 30
+     - 2.72
+     - 3.86
+     - 79.2
+
+Without the servo, 13 samples at -40 C and 7 at 125 C either fire with no
+pulse, because their offsets put s2 below vtrip, or do not fire within the
+search. The copy's 3 sigma is taken over the samples that fire and
+understates its spread. The rest level of s2 covers every sample, and the
+servo cuts its sigma by a factor of 35 to 46. ``make servo-removed`` exits
+1 and lists the samples without a firing charge.
+
+.. figure:: threshold_histogram.png
+   :width: 90 %
+
+   Firing charge at code 5 over 30 samples at -40 and 125 C, with and
+   without the servo (``make servo-removed``, tt, extracted).
+
+``make mismatch-split`` runs the threshold bench at tt and 125 C with 20
+samples and mismatch on one block at a time. The table gives the sigma of
+the firing charge for each variant on the present cells.
+
+.. list-table:: Threshold sigma by block (make mismatch-split, tt, 125 C, schematic, 20 samples)
+   :header-rows: 1
+
+   * - Mismatch on
+     - Sigma (fC)
+   * - tia
+     - 0.0087
+   * - disc_stage1
+     - 0.0065
+   * - disc_stage2
+     - 0.0387
+   * - servo
+     - 0.0250
+   * - ladder
+     - 0.0084
+   * - bias
+     - 0.0249
+   * - MOS alone
+     - 0.0570
+   * - rppd and cap_cmim alone
+     - 0.0049
+
+The blocks after the servo's sense point lead, because the offsets ahead
+of it are cancelled. Stage 2's share comes mostly from the output
+inverter against its replica, and the bias block's from the iref mirrors
+that feed the ladder. At -40 C the threshold run shows s2's response per fC
+spreading with a sigma of 2.3 mV/fC (4.6 %) against 0.6 mV/fC at 125 C
+(threshold bench, tt, schematic), so
+the cold spread comes from the chain gain rather than from offsets. No
+split has been run at -40 C.
+
+7. Jitter against charge
+------------------------
+
+The jitter is the integrated .noise at s2 divided by the slope of s2 where
+it crosses vtrip.
+
+.. figure:: jitter_charge.png
+   :width: 90 %
+
+   Leading-edge jitter against pulse charge at code 5 (JITTER-RUN).
+
+JITTER-TABLE
+
+8. Charge scan and walk correction
+----------------------------------
+
+SCAN-SECTION
+
+9. Layout of the drawn core
+---------------------------
+
+The TIA, stage 1 and the servo are drawn, each by one Magic Tcl script that
+places the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, rppd,
+cap_cmim) and wires them, with a label on metal for every port. The matched
+groups are placed in common-centroid form, as the table gives.
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+   :widths: 16 54 15 15
+
+   * - Cell
+     - Common-centroid groups
+     - DRC
+     - LVS
+   * - tia
+     - input device with the replica's finger in the middle, and the level
+       shift sink mirror with the replica's sink on the centre line
+     - 0 errors
+     - match
+   * - disc_stage1
+     - input pair ABBA, cascodes ABBA over the pair, loads ABBA
+     - 0 errors
+     - match
+   * - servo
+     - OTA pair cross-coupled in two mirrored rows, mirror load ABBA,
+       sink reference and sink resistor bars interleaved R R S S R R
+     - 0 errors
+     - match
+
+The DRC and LVS results come from each cell's own sign-off run. Extraction
+is capacitance only, and the drawn cells replace their schematics in every
+channel bench of the sign-off run, without their estimated wire loads.
+Most of the 46 fF on the TIA output is coupling between the metal1 stripes
+of the 40-finger cascodes, which the generator fixes. In the servo, s2 runs
+behind vdd on its own trunk, which holds its coupling into the output
+source's degeneration node to 0.06 fF. Magic's cap_cmim generator stops at
+30 um, so the servo's 6 pF integrator and 2 pF sink filter are drawn, and
+written in the schematic, as nine and four equal units.
+
+.. figure:: tia.png
+   :width: 80 %
+
+   Drawn TIA (``make layout-png`` from the GDS of ``make layout``).
+
+.. figure:: disc_stage1.png
+   :width: 80 %
+
+   Drawn first discriminator stage (``make layout-png``).
+
+.. figure:: servo.png
+   :width: 80 %
+
+   Drawn baseline servo (``make layout-png``).
+
+10. Real-number model
+---------------------
+
+MODEL-SECTION
+
+11. Logic
+---------
+
+The channel has no synthesised logic. The threshold code comes from pins
+and the servo is continuous-time, so the specification's logic items (a
+self-checking bench, a reset test in Icarus, the OpenROAD flow and a fault
+in logic) have nothing to apply to, and none of them is run.
+
+12. Planted faults
+------------------
+
+Each planted fault is a patch applied to a copy of the project by the
+sign-off run of the configuration that names it. The table gives the three
+faults, the check that must catch each and its figure.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Fault
+     - Caught by
+     - Figure
+   * - servo OTA inputs swapped, in the schematic and in the layout script
+       alike, so that LVS still matches and the servo rails
+     - function_tt
+     - 7 errors against 0 (function bench, tt, servo extracted)
+   * - the metal2 strap from stage 1's input pair sources to the tail trunk
+       left out of the layout script
+     - LVS of disc_stage1
+     - LVS mismatch
+   * - TIA feedback resistor shortened
+     - the model's firing-charge row
+     - FAULT-FIGURE
+
+13. What is open
+----------------
+
+The rows and parts below are not met or not built. Each is printed by CI
+from the pending list, and the table gives its best figure and where its
+attempts are recorded.
+
+.. list-table:: Open rows and parts
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Item
+     - Best figure and reason
+     - Attempts recorded in
+   * - jitter
+     - 23.7 to 36.4 ps extracted (22.6 to 35.7 ps schematic) against
+       30 ps, worst at ss_cold. The TIA's load and input device give two
+       thirds of the noise power at s2, and a quieter load does not fit
+       under its cascode at 1.08 V.
+     - design notes, section 8.2 (three attempts)
+   * - threshold
+     - mean and 3 sigma span 1.19 to 1.76 fC at -40 C and 1.41 to
+       1.74 fC at 125 C extracted, against 1.0 to 1.6 fC. A2 and the
+       dynamic part move with temperature, and stage 2's output inverter,
+       the servo and the bias mirrors lead the spread.
+     - design notes, sections 7.1 and 8.1 (three attempts)
+   * - threshold_corners
+     - 1.38 to 1.91 fC extracted (1.30 to 1.80 fC schematic) against
+       1.11 to 1.49 fC, worst at ss_hot. High rppd at wcs and a low chain
+       gain at the hot and fast corners pull the same way.
+     - design notes, section 8.1 (three attempts)
+   * - model_delay
+     - the real-number model and its bench are not built
+     - none
+   * - model
+     - the real-number SystemVerilog model and its parameter extraction are
+       not built
+     - none
+   * - datasheet
+     - this document is a draft, with the model's sections still to fill
+     - none
+   * - fault_feedback_resistor
+     - the planted fault that shortens Rf needs the model, which is not
+       built
+     - none
+   * - tia_baseline_fast
+     - the TIA input rests at 0.35 to 0.41 V with fast devices against the
+       plan's 0.45 V floor. Every row holds there.
+     - design notes, section 9
+   * - vtrip_window_slow_high
+     - vtrip is 0.63 V with slow devices at 1.32 V and -40 C against the
+       plan's 0.50 to 0.60 V. s2 and the ladder keep their headroom.
+     - design notes, section 9
+   * - stage1_gain_ceiling
+     - stage 1's A1 reaches 12.35 with fast devices and wcs passives
+       against the plan's 12. The specification's 10 holds everywhere.
+     - design notes, section 9
+   * - servo_offset
+     - the servo's systematic offset is up to 3.2 mV in block_servo and
+       up to 1.23 mV in the channel (startup bench, extracted) against
+       the plan's 1 mV. The OTA's own gain is 39 to 73.
+     - design notes, section 5.11
+   * - servo_noise_budget
+     - block_servo's output noise is 1.25 to 1.85 pA/sqrt(Hz) at 1 MHz
+       against the plan's 1 pA/sqrt(Hz). The servo's share of the noise
+       power at s2 is 6 to 7 %, inside the 10 % allowed.
+     - design notes, section 8.3
+
+The last five items are budgets of the channel plan rather than limits of
+the specification. Their figures come from the crossed-corner run
+(``make crossed``) and the block benches, on the schematic, unless the
+table says extracted.
