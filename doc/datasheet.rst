@@ -362,8 +362,13 @@ cells and benches.
      - power
    * - model against transistors, delay at 15 fC (model_delay)
      - 30 ps
-     - MODEL-FIGURE
-     - MODEL-FIGURE
+     - 0.3 to 25.3 ps, worst at ss_cold
+     - 0.4 to 23.2 ps, worst at ss_cold
+     - model
+   * - model's firing charge at code 5 (model_firing)
+     - 1.11 to 1.49 fC
+     - 1.12 to 1.55 fC, worst at ss_hot, not met
+     - 1.20 to 1.68 fC, worst at ss_hot, not met
      - model
 
 The stretch rows are printed and gate nothing. The rows not met are listed
@@ -596,7 +601,99 @@ written in the schematic, as nine and four equal units.
 10. Real-number model
 ---------------------
 
-MODEL-SECTION
+The channel has a real-number SystemVerilog model in model/, one module a
+block, run in Icarus with a step of 1 ps. Its equations are the following.
+
+* TIA: an amplifier of open-loop gain A0 and pole tau, closed by Rf around
+  the input node Cin, which holds the sensor. The output clips at the
+  floor that a 100 fC pulse reaches. The charge gain Gq follows from these.
+* Stage 1 and stage 2: gains A1 and A2, each with one pole tau_d.
+* Output: out is asserted t_rise after s2 falls below vtrip and released
+  t_fall after it returns, and is high for at least t_min. The delay's
+  dependence on overdrive comes from the two stage poles.
+* Servo: vc integrates s2 against vtarget at k_int, no faster than its
+  slew, and drives gm_out times vc into ``in``, up to its largest output.
+* Ladder: vtarget is vtrip plus Vp_zero plus Vp_step a code.
+
+The model bench (``model`` in signoff/pewtick.toml, benches/model.tcl) runs
+at every corner. It simulates the blocks through the corner's header and
+the configured cells (the drawn ones extracted), fits the parameters, runs
+the model and the transistor channel on the 15 fC bench pulse, and prints
+the difference in leading-edge delay. It also prints every fitted parameter
+and the model's firing charge at code 5. The table gives its figures from
+``signoff sim signoff/pewtick.toml model -j 5`` with the core extracted.
+
+.. list-table:: Model bench, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Gq (mV/fC)
+     - A0
+     - A1
+     - A2
+     - tau_d (ps)
+     - Delay, model (ps)
+     - Delay, transistors (ps)
+     - Difference (ps)
+     - Firing charge, model (fC)
+   * - tt
+     - 4.43
+     - 32.9
+     - 11.55
+     - 1.30
+     - 706
+     - 1443
+     - 1437
+     - 6.4
+     - 1.20
+   * - ss_cold
+     - 4.17
+     - 29.9
+     - 10.96
+     - 1.43
+     - 918
+     - 1919
+     - 1896
+     - 23.2
+     - 1.39
+   * - ss_hot
+     - 4.12
+     - 30.1
+     - 11.22
+     - 1.25
+     - 1072
+     - 1882
+     - 1882
+     - 0.4
+     - 1.68
+   * - ff_cold
+     - 4.36
+     - 33.0
+     - 11.14
+     - 0.98
+     - 543
+     - 1247
+     - 1240
+     - 6.6
+     - 1.46
+   * - ff_hot
+     - 3.44
+     - 27.7
+     - 12.40
+     - 1.19
+     - 658
+     - 1300
+     - 1300
+     - 0.5
+     - 1.51
+
+The model's firing charge sits 0.18 fC below the transistors' 1.38 fC at tt
+(dcshift, extracted), because two linear stage poles give less of a dynamic
+part near threshold than the first stage, which is no longer linear there.
+The row model_firing holds the model's firing charge inside the
+threshold_corners window of 1.11 to 1.49 fC. It misses at ss_hot and
+ff_hot, where the transistors miss the same window. Section 11 of the
+design notes gives the source of every parameter.
 
 11. Logic
 ---------
@@ -628,9 +725,12 @@ faults, the check that must catch each and its figure.
        left out of the layout script
      - LVS of disc_stage1
      - LVS mismatch
-   * - TIA feedback resistor shortened
-     - the model's firing-charge row
-     - FAULT-FIGURE
+   * - TIA feedback resistor drawn 23 um long instead of 46 um, in the
+       schematic and in the layout script alike
+     - model_firing
+     - Gq 3.45 against 4.43 mV/fC and a firing charge of 1.81 fC against
+       1.20 fC at tt, model 4.1 ps from the transistors (model bench on a
+       patched copy, extracted)
 
 13. What is open
 ----------------

@@ -58,7 +58,8 @@ present cells and benches.
 | events wrong on a 2.5 fC pulse after start-up | 0 | 0 at every corner | 0 at every corner | startup |
 | core current after start-up | 2.5 to 10 uA | 3.54 to 7.28 uA | 3.54 to 7.28 uA | startup |
 | power at 1.2 V and 27 C | 2.4 mW | 2.096 mW | 2.096 mW | power, tt |
-| model against transistors at 15 fC | 30 ps | model not built | model not built | model |
+| leading-edge delay at 15 fC, model against transistors | 30 ps | 0.3 to 25.3 ps, worst at ss_cold | 0.4 to 23.2 ps, worst at ss_cold | model |
+| model's firing charge at code 5 | 1.11 to 1.49 fC | 1.12 to 1.55 fC, worst at ss_hot, not met | 1.20 to 1.68 fC, worst at ss_hot, not met | model |
 
 The rows not yet met, and the parts not yet built, are listed with their
 reasons in `signoff/pending`, which CI prints. The attempts on the open rows
@@ -98,8 +99,8 @@ in the design notes, section 7.1.
 ## Use
 
 The project needs the sign-off command `signoff`, ngspice, Magic with the
-IHP SG13G2 kit under `PDK_ROOT`, and a Python with the klayout module
-(`PYTHON_EXE`). Only a run whose last line is `SIGNOFF PASS` is signed off;
+IHP SG13G2 kit under `PDK_ROOT`, a Python with the klayout module
+(`PYTHON_EXE`), Icarus Verilog for the model and gnuplot for the plots. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Command | What it does |
@@ -113,6 +114,16 @@ IHP SG13G2 kit under `PDK_ROOT`, and a Python with the klayout module
 | `make crossed` | runs the block benches and the function bench at corners that cross the locked ones (benches/crossed.toml), a design aid |
 | `make mismatch-split` | the threshold run at tt and 125 C with mismatch on one block at a time |
 | `make servo-removed` | the threshold run with and without the servo |
+| `make scan` | the model's charge scan from 2.5 to 100 fC at tt, ss_hot and ff_cold with walk correction, and the transistors at 2.5, 15 and 100 fC at tt, into build/scan/ |
+| `make plots` | the datasheet's plots in doc/, from their benches and `make scan` |
+
+### Real-number model
+
+model/ holds a real-number SystemVerilog model of the channel, one module a
+block, run in Icarus. The model bench fits its parameters from block runs
+at each corner and compares it with the transistor channel on the 15 fC
+bench pulse; datasheet section 10 and design note 11 give its equations,
+parameters and figures.
 
 The channel has no synthesised logic: the threshold code comes from pins
 and the servo is continuous-time, so the specification's logic items (a
@@ -127,5 +138,6 @@ in logic) have nothing to apply to.
 | layout/ | the Magic scripts of the drawn cells and the scripts that finish and picture their GDS |
 | benches/ | the channel benches, the block benches, their shared pieces and the design-run configurations |
 | signoff/ | the sign-off configurations, the locked limits copy and the pending list |
+| model/ | the real-number model, its parameter fit and the charge scan |
 | tests/ | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| doc/ | the design review, the design notes and the pictures of the drawn cells |
+| doc/ | the datasheet, the design review, the design notes and the plots |
