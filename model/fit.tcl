@@ -2,6 +2,8 @@
 # fit.tcl    Parameter fit of the real-number model
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches samples.tcl]
+
 namespace eval fit {
     # model time step, as in the SystemVerilog model
     variable dt 1.0e-12
@@ -12,33 +14,19 @@ namespace eval fit {
 # ----------------------------------------------------------------------
 
 # figures printed as "name = number"
-# Every name asked for must be there exactly once with a number.
+# ngspice also prints each meas result under its own name, so a name
+# printed twice is refused rather than read as either value.
 proc fit::figures {path names} {
+    set figures [samples::read_log $path $names]
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set found [dict create]
-    foreach line [split $text "\n"] {
-        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "$path: $name is not a number: '$value'"
-        }
-        if {[dict exists $found $name]} {
+    foreach name $names {
+        if {[regexp -all -line "^\\s*$name\\s*=" $text] > 1} {
             error "$path: $name printed twice"
         }
-        dict set found $name $value
     }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "$path: no figure $name"
-        }
-    }
-    return $found
+    return $figures
 }
 
 # columns of a wrdata file with one scale and a header line

@@ -23,7 +23,7 @@ test figures_known {figures by name, meas lines of other names ignored} -body {
 
 test figures_missing {a figure that was not printed fails} -body {
     fit::figures [file join $cases model_figures.log] {a0 vth_in_v}
-} -returnCodes error -match glob -result {*no figure vth_in_v*}
+} -returnCodes error -match glob -result {*no vth_in_v in*}
 
 test figures_garbled {a figure with no number fails} -body {
     fit::figures [file join $cases model_figures_garbled.log] {vref_bl_v a0}
@@ -35,7 +35,7 @@ test figures_twice {a figure printed twice fails} -body {
 
 test figures_no_file {a missing log fails} -body {
     fit::figures [file join $cases no_such.log] {a0}
-} -returnCodes error -match glob -result {*no such file*}
+} -returnCodes error -match glob -result {*is missing*}
 
 test table_known {wrdata columns} -body {
     lassign [fit::table [file join $cases model_table.txt]] times inputs outputs
@@ -101,8 +101,10 @@ test tia_known {TIA pole and input capacitance from a model waveform} -body {
     list [near [dict get $result tau] 0.8e-9 0.03] [near [dict get $result Cin] 4.5e-12 0.03]
 } -result {1 1}
 
-test disc_known {stage pole and output delays from model crossings} -body {
-    set unit [fit::tia_response $known 1.0 25.0e-9]
+# output edges of the model at 2.5 to 40 fC, tau_d 0.6 ns, delays 0.4
+# and 0.3 ns
+proc model_edges {parameters} {
+    set unit [fit::tia_response $parameters 1.0 25.0e-9]
     set rises {}
     set falls {}
     foreach charge {2.5 6 15 40} {
@@ -111,21 +113,18 @@ test disc_known {stage pole and output delays from model crossings} -body {
         lappend rises [expr {$rise + 0.4e-9}]
         lappend falls [expr {$fall + 0.3e-9}]
     }
+    return [list $rises $falls]
+}
+
+test disc_known {stage pole and output delays from model crossings} -body {
+    lassign [model_edges $known] rises falls
     set result [fit::disc $known {2.5 6 15 40} $rises $falls 0.004]
     list [near [dict get $result tau_d] 0.6e-9 0.03] [near [dict get $result t_rise] 0.4e-9 0.03] \
         [near [dict get $result t_fall] 0.3e-9 0.03]
 } -result {1 1 1}
 
 test disc_swapped {rises and falls swapped do not give the same delays} -body {
-    set unit [fit::tia_response $known 1.0 25.0e-9]
-    set rises {}
-    set falls {}
-    foreach charge {2.5 6 15 40} {
-        set drops [lmap value $unit {expr {-$charge * $value}}]
-        lassign [fit::disc_crossings $drops 0.6e-9 0.004] rise fall
-        lappend rises [expr {$rise + 0.4e-9}]
-        lappend falls [expr {$fall + 0.3e-9}]
-    }
+    lassign [model_edges $known] rises falls
     set result [fit::disc $known {2.5 6 15 40} $falls $rises 0.004]
     near [dict get $result t_rise] 0.4e-9 0.03
 } -result 0
@@ -144,6 +143,27 @@ test disc_edges_missing {slots with no output give no edges} -body {
     }
     model::disc_edges $times $inputs $outputs 1.2
 } -returnCodes error -match glob -result {*no whole output pulse from the short input*}
+
+test disc_edges_skip {a slot that does not fire gives no edges, the others do} -body {
+    set times {}
+    set inputs {}
+    set outputs {}
+    set highs {{32e-9 36e-9} {52e-9 57e-9} {72e-9 78e-9} {90.5e-9 92.5e-9}}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 50.0e-12}]
+        set level 0.0
+        foreach high $highs {
+            if {$time >= [lindex $high 0] && $time < [lindex $high 1]} {
+                set level 1.2
+            }
+        }
+        lappend times $time
+        lappend inputs 0.5
+        lappend outputs $level
+    }
+    lassign [model::disc_edges $times $inputs $outputs 1.2] rises falls width
+    list [lindex $rises 0] [format %.3g [lindex $rises 2]] [format %.3g [lindex $falls 3]] [format %.3g $width]
+} -result {{} 1.98e-09 7.98e-09 2e-09}
 
 test servo_known {integrator gain, slew and output gain from straight ramps} -body {
     set times {}
