@@ -8,10 +8,14 @@ MAGIC   ?= magic
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/pewtick.toml
 BLOCKS  := benches/blocks.toml
+PLOTS   := build/plots
+SCAN    := build/scan
+REMOVED := build/servo_removed
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-.PHONY: all channel test gain blocks crossed mismatch-split servo-removed layout layout-png clean
+.PHONY: all channel test gain blocks crossed mismatch-split servo-removed layout layout-png clean \
+        plots plots-channel plots-thresholds plots-scan
 
 # main benches at the typical corner
 # One signoff call runs all three, prints every row and exits non-zero
@@ -74,6 +78,49 @@ layout-png: layout
 	for cell in $(DRAWN); do \
 	    $(PYTHON) layout/png.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+# The channel runs are made every time. The histograms read the runs of
+# servo-removed, which is made only where they are missing, and the scan
+# plots read the model's scan, which is never made here.
+plots: layout-png plots-channel plots-thresholds plots-scan
+
+# a picture over 100 kB fails
+small = @for png in $(1); do \
+	    size=$$(stat -c %s $$png) && [ $$size -lt 102400 ] || { echo "$$png: not under 100 kB"; exit 1; }; \
+	done
+
+plots-channel: layout
+	$(SIGNOFF) sim benches/plots.toml waveforms jitter_charge --corner tt -j $(CORES) --out $(PLOTS)/runs
+	tclsh benches/plots/waveforms.tcl $(PLOTS)/runs/spec/waveforms/tt \
+	    $(PLOTS)/waveforms.dat $(PLOTS)/waveforms_labels.gp
+	gnuplot -e "data='$(PLOTS)/waveforms.dat'; labels='$(PLOTS)/waveforms_labels.gp'; \
+	    output='doc/waveforms.png'" benches/plots/waveforms.gp
+	tclsh benches/plots/jitter_charge.tcl $(PLOTS)/runs/spec/jitter_charge/tt \
+	    $(PLOTS)/jitter_charge.dat $(PLOTS)/jitter_charge_labels.gp
+	gnuplot -e "data='$(PLOTS)/jitter_charge.dat'; labels='$(PLOTS)/jitter_charge_labels.gp'; \
+	    output='doc/jitter_charge.png'" benches/plots/jitter_charge.gp
+	$(call small,doc/waveforms.png doc/jitter_charge.png)
+
+# servo-removed exits 1 by design, since the copy has samples without a
+# firing charge; the collector counts and checks every run instead.
+plots-thresholds:
+	@if [ ! -d $(REMOVED)/channel ] || [ ! -d $(REMOVED)/copy ]; then \
+	    $(MAKE) servo-removed || echo "make servo-removed exited non-zero, its runs are checked below"; \
+	fi
+	tclsh benches/plots/thresholds.tcl $(REMOVED)/channel $(REMOVED)/copy 30 \
+	    $(PLOTS)/thresholds.dat $(PLOTS)/thresholds_labels.gp
+	gnuplot -e "data='$(PLOTS)/thresholds.dat'; labels='$(PLOTS)/thresholds_labels.gp'; \
+	    output='doc/threshold_histograms.png'" benches/plots/thresholds.gp
+	$(call small,doc/threshold_histograms.png)
+
+plots-scan:
+	@test -d $(SCAN) || { echo "plots: $(SCAN) is missing, run make scan first"; exit 1; }
+	gnuplot -e "scan='$(SCAN)'; output='doc/scan_walk.png'" benches/plots/scan_walk.gp
+	gnuplot -e "scan='$(SCAN)'; output='doc/scan_residual.png'" benches/plots/scan_residual.gp
+	$(call small,doc/scan_walk.png doc/scan_residual.png)
 
 clean:
 	rm -rf build

@@ -21,7 +21,9 @@ proc samples::read_log {path names} {
             if {$name ni $names} {
                 continue
             }
-            if {![string is double -strict $value]} {
+            # Tcl takes nan and inf as doubles, and ngspice prints them
+            # for a measure that went wrong.
+            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
                 error "$name is not a number in $path: $line"
             }
             dict set figures $name $value

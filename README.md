@@ -113,6 +113,7 @@ IHP SG13G2 kit under `PDK_ROOT`, and a Python with the klayout module
 | `make crossed` | runs the block benches and the function bench at corners that cross the locked ones (benches/crossed.toml), a design aid |
 | `make mismatch-split` | the threshold run at tt and 125 C with mismatch on one block at a time |
 | `make servo-removed` | the threshold run with and without the servo |
+| `make plots` | draws the datasheet plots into doc/ from the channel runs of benches/plots.toml at tt (extracted), the servo-removed runs and the model's scan in build/scan, and fails where the scan is missing |
 
 The channel has no synthesised logic: the threshold code comes from pins
 and the servo is continuous-time, so the specification's logic items (a
