@@ -29,8 +29,8 @@ set tia_node   = xchan.tia_out
 set s2_node    = xchan.s2
 set vtrip_node = xchan.xcore.vtrip
 
-* The 10 ps ceiling on the step sets the arrival to within about 1 ps,
-* which the model comparison at 15 fC needs.
+* The step is held to 10 ps for the model comparison. With 20 ps the
+* arrivals moved by 1.2 ps at most (tt, extracted).
 save v(out) v(vdd) v($tia_node) v($s2_node) v($vtrip_node)
 tran 10p 620n 0 10p
 
