@@ -277,7 +277,8 @@ proc model::main {} {
         A0 $a0 tau [dict get $tia_fit tau] Rf $Rf Cin [dict get $tia_fit Cin] \
         v_rest $tia_rest_v v_floor $tia_floor_v vref_bl $vref_bl_v \
         A1 $A1 A2 $A2 tau_d [dict get $disc_fit tau_d] vtrip [dict get $disc vtrip_v] \
-        t_rise [dict get $disc_fit t_rise] t_fall [dict get $disc_fit t_fall] t_min $t_min \
+        t_rise [dict get $disc_fit t_rise] t_fall [dict get $disc_fit t_fall] \
+        k_fall [dict get $disc_fit k_fall] t_min $t_min \
         k_int [dict get $servo_fit k_int] slew [dict get $servo_fit slew] \
         gm_out [dict get $servo_fit gm_out] v_offset [dict get $servo servo_offset_v] \
         i_max [dict get $servo_fit i_max] Vp_zero $Vp_zero Vp_step $Vp_step vdd $supply]
@@ -306,6 +307,7 @@ proc model::main {} {
         vtrip_v [dict get $disc vtrip_v] vp_mv [expr {1e3 * [dict get $disc vp_code_5]}] \
         vp_step_mv [expr {1e3 * $Vp_step}] vth_in_mv [expr {1e3 * $threshold}] \
         t_rise_ps [expr {1e12 * [dict get $disc_fit t_rise]}] t_fall_ps [expr {1e12 * [dict get $disc_fit t_fall]}] \
+        k_fall_ps [expr {1e12 * [dict get $disc_fit k_fall]}] \
         t_min_ns [expr {1e9 * $t_min}] \
         servo_k_int_per_us [expr {1e-6 * [dict get $servo_fit k_int]}] \
         servo_slew_mv_per_us [expr {1e-3 * [dict get $servo_fit slew]}] \

@@ -13,8 +13,8 @@ xchan  in iref thr0 thr1 thr2 thr3 out vdd vss  pewtick
 * Triangles of 1 ns with peak 2 Q / 1 ns. The starts are read by the
 * control lines through .csparam, so they are set here alone.
 .param start_2p5 = 20n
-.param start_15  = 220n
-.param start_100 = 420n
+.param start_15  = 120n
+.param start_100 = 220n
 .csparam start_2p5 = {start_2p5}
 .csparam start_15  = {start_15}
 .csparam start_100 = {start_100}
@@ -29,10 +29,11 @@ set tia_node   = xchan.tia_out
 set s2_node    = xchan.s2
 set vtrip_node = xchan.xcore.vtrip
 
-* The step is held to 10 ps for the model comparison. With 20 ps the
-* arrivals moved by 1.2 ps at most (tt, extracted).
+* The largest step is 50 ps, which ngspice shortens at the edges itself.
+* Against a 10 ps step the arrivals moved by at most 3.2 ps and
+* the run took a quarter of the time (tt, extracted).
 save v(out) v(vdd) v($tia_node) v($s2_node) v($vtrip_node)
-tran 10p 620n 0 10p
+tran 10p 320n 0 50p
 
 * waveforms for the plots
 set wr_singlescale

@@ -239,10 +239,11 @@ code 5 is in sections 5 and 6.
 
 The figure shows the channel's response at code 5.
 
-.. figure:: pulses.png
+.. figure:: waveforms.png
    :width: 90 %
 
-   tia_out and s2 on pulses of 2.5, 15 and 100 fC at code 5 (PULSES-RUN).
+   tia_out and s2 on pulses of 2.5, 15 and 100 fC at code 5 (waveforms
+   bench of benches/plots.toml, tt, extracted core; ``make plots``).
 
 The table gives every row of the locked limits and of the channel's own
 sign-off configuration at its worst corner, with the range over the five
@@ -483,7 +484,7 @@ understates its spread. The rest level of s2 covers every sample, and the
 servo cuts its sigma by a factor of 35 to 46. ``make servo-removed`` exits
 1 and lists the samples without a firing charge.
 
-.. figure:: threshold_histogram.png
+.. figure:: threshold_histograms.png
    :width: 90 %
 
    Firing charge at code 5 over 30 samples at -40 and 125 C, with and
@@ -533,9 +534,32 @@ it crosses vtrip.
 .. figure:: jitter_charge.png
    :width: 90 %
 
-   Leading-edge jitter against pulse charge at code 5 (JITTER-RUN).
+   Leading-edge jitter against pulse charge at code 5 (jitter_charge bench
+   of benches/plots.toml, tt, extracted core; ``make plots``).
 
-JITTER-TABLE
+The table gives the figures of that run. The noise at s2 is 7.75 mV rms at
+every charge, so the jitter falls with the slope. At 15 fC the figure
+equals the jitter bench's own at tt.
+
+.. list-table:: Jitter against charge (tt, extracted core)
+   :header-rows: 1
+
+   * - Charge (fC)
+     - Jitter (ps)
+   * - 2.5
+     - 89.8
+   * - 5
+     - 51.1
+   * - 10
+     - 36.4
+   * - 15
+     - 31.4
+   * - 30
+     - 26.0
+   * - 60
+     - 22.6
+   * - 100
+     - 21.1
 
 8. Charge scan and walk correction
 ----------------------------------
@@ -735,72 +759,61 @@ faults, the check that must catch each and its figure.
 13. What is open
 ----------------
 
-The rows and parts below are not met or not built. Each is printed by CI
-from the pending list, and the table gives its best figure and where its
-attempts are recorded.
+The rows below are not met. CI prints each from the pending list, and each
+has three or more recorded attempts and the analysis in the design notes,
+so they stand as unmet with their best figures. The table gives the best
+figure and the section of the design notes that records the attempts.
 
-.. list-table:: Open rows and parts
+.. list-table:: Rows not met
    :header-rows: 1
-   :widths: 20 45 35
+   :widths: 20 55 25
 
-   * - Item
+   * - Row
      - Best figure and reason
-     - Attempts recorded in
+     - Attempts
    * - jitter
-     - 23.7 to 36.4 ps extracted (22.6 to 35.7 ps schematic) against
-       30 ps, worst at ss_cold. The TIA's load and input device give two
-       thirds of the noise power at s2, and a quieter load does not fit
-       under its cascode at 1.08 V.
-     - design notes, section 8.2 (three attempts)
+     - 23.7 to 36.4 ps extracted against 30 ps, worst at ss_cold. The
+       TIA's load and input device give two thirds of the noise power at
+       s2, and a quieter load does not fit under its cascode at 1.08 V.
+     - 8.2
    * - threshold
-     - mean and 3 sigma span 1.19 to 1.76 fC at -40 C and 1.41 to
-       1.74 fC at 125 C extracted, against 1.0 to 1.6 fC. A2 and the
-       dynamic part move with temperature, and stage 2's output inverter,
-       the servo and the bias mirrors lead the spread.
-     - design notes, sections 7.1 and 8.1 (three attempts)
+     - mean and 3 sigma span 1.19 to 1.76 fC at -40 C and 1.41 to 1.74 fC
+       at 125 C extracted, against 1.0 to 1.6 fC. A2 and the dynamic part
+       move with temperature.
+     - 7.1 and 8.1
    * - threshold_corners
-     - 1.38 to 1.91 fC extracted (1.30 to 1.80 fC schematic) against
-       1.11 to 1.49 fC, worst at ss_hot. High rppd at wcs and a low chain
-       gain at the hot and fast corners pull the same way.
-     - design notes, section 8.1 (three attempts)
-   * - model_delay
-     - the real-number model and its bench are not built
-     - none
-   * - model
-     - the real-number SystemVerilog model and its parameter extraction are
-       not built
-     - none
-   * - datasheet
-     - this document is a draft, with the model's sections still to fill
-     - none
-   * - fault_feedback_resistor
-     - the planted fault that shortens Rf needs the model, which is not
-       built
-     - none
+     - 1.38 to 1.91 fC extracted against 1.11 to 1.49 fC, worst at ss_hot.
+       High rppd at wcs and a low chain gain at the hot and fast corners
+       pull the same way.
+     - 8.1
+   * - model_firing
+     - the model fires at 1.20 to 1.68 fC, out of the window at ss_hot and
+       ff_hot, where threshold_corners misses on the transistors for the
+       same causes
+     - 8.1 and 11.3
    * - tia_baseline_fast
-     - the TIA input rests at 0.35 to 0.41 V with fast devices against the
-       plan's 0.45 V floor. Every row holds there.
-     - design notes, section 9
+     - the TIA input rests at 0.374 V at ff_hot and 0.354 to 0.410 V at
+       the fast crossings against the plan's 0.45 V floor. Every row holds
+       there.
+     - 8.4
    * - vtrip_window_slow_high
-     - vtrip is 0.63 V with slow devices at 1.32 V and -40 C against the
-       plan's 0.50 to 0.60 V. s2 and the ladder keep their headroom.
-     - design notes, section 9
+     - vtrip spans 0.507 to 0.662 V against the plan's 0.50 to 0.60 V,
+       above it at 1.32 V. s2 and the ladder keep their headroom.
+     - 8.4
    * - stage1_gain_ceiling
-     - stage 1's A1 reaches 12.35 with fast devices and wcs passives
-       against the plan's 12. The specification's 10 holds everywhere.
-     - design notes, section 9
+     - A1 reaches 12.47 at ff_hot extracted against the plan's 12. The
+       specification's 10 holds everywhere.
+     - 8.4
    * - servo_offset
-     - the servo's systematic offset is up to 3.2 mV in block_servo and
-       up to 1.23 mV in the channel (startup bench, extracted) against
-       the plan's 1 mV. The OTA's own gain is 39 to 73.
-     - design notes, section 5.11
+     - block_servo's systematic offset is 0.05 to 3.04 mV against the
+       plan's 1 mV. It is divided by A1 at the threshold.
+     - 8.4
    * - servo_noise_budget
      - block_servo's output noise is 1.25 to 1.85 pA/sqrt(Hz) at 1 MHz
-       against the plan's 1 pA/sqrt(Hz). The servo's share of the noise
-       power at s2 is 6 to 7 %, inside the 10 % allowed.
-     - design notes, section 8.3
+       against the plan's 1. The servo's share of the noise power at s2 is
+       6 to 7 %, inside the 10 % allowed.
+     - 8.4
 
-The last five items are budgets of the channel plan rather than limits of
-the specification. Their figures come from the crossed-corner run
-(``make crossed``) and the block benches, on the schematic, unless the
-table says extracted.
+The last five rows are budgets of the channel plan rather than limits of
+the specification, taken from the block benches on the schematic unless
+the table says extracted.

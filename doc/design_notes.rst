@@ -878,6 +878,33 @@ listed in the pending list:
    output. A small PMOS source above vref_bl now sets it, centred at
    1.21 fC.
 
+10.5 Threshold histogram cut short
+   The first histogram's axis stopped at 3.4 fC, and samples of the copy
+   without the servo, which fire at up to 5.7 fC, fell outside it with no
+   warning. The axis now runs past the largest firing charge.
+
+10.6 nan read as a number
+   Tcl's ``string is double`` accepts nan and inf, which ngspice prints
+   for a measure that went wrong, so the shared log reader of
+   benches/samples.tcl would have taken them as figures. It now refuses
+   both.
+
+10.7 gnuplot on bad input
+   gnuplot exits 0 on a missing data file and reads 4x5 as 4. The scan
+   plots' script now checks that each file is there, that every row holds
+   plain numbers, that there are at least 30 rows and that they span 2.5
+   to 100 fC, and the tests run it on broken copies of a made-up scan.
+
+10.8 View of the servo-removed copy
+   The histogram collector first required the channel and the copy to
+   have the same view, but the copy has no servo and so one extracted cell
+   fewer. Each configuration's view is now printed on the picture.
+
+10.9 Waveform bench time
+   The waveforms bench of the plots took 16 minutes on one core with a
+   10 ps step over 620 ns. The pulses are now 100 ns apart and the largest
+   step is 50 ps, which ngspice shortens at the edges.
+
 11. Real-number model
 ---------------------
 

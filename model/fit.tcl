@@ -265,12 +265,14 @@ proc fit::tia_response {parameters charge duration} {
 
 # both discriminator stages on a drop at the input
 # Returns the times at which the drop through the two stage poles first
-# rises past the threshold and then falls back below it ({} for none).
+# rises past the threshold and then falls back below it ({} for none),
+# and the peak of the filtered drop between them.
 proc fit::disc_crossings {drops tau_d threshold} {
     variable dt
     set first 0.0
     set second 0.0
     set rise {}
+    set peak 0.0
     set step 0
     foreach drop $drops {
         set next_first [expr {$first + $dt / $tau_d * ($drop - $first)}]
@@ -279,11 +281,12 @@ proc fit::disc_crossings {drops tau_d threshold} {
         if {$rise eq "" && $second > $threshold} {
             set rise [expr {$step * $dt}]
         } elseif {$rise ne "" && $second <= $threshold} {
-            return [list $rise [expr {$step * $dt}]]
+            return [list $rise [expr {$step * $dt}] $peak]
         }
+        set peak [expr {max($peak, $second)}]
         incr step
     }
-    return [list $rise {}]
+    return [list $rise {} $peak]
 }
 
 # ----------------------------------------------------------------------
@@ -356,16 +359,22 @@ proc fit::disc {tia_parameters charges rises falls threshold} {
     }} $responses $rises $threshold]
     set tau_d [expr {exp([golden $cost [expr {log(20.0e-12)}] [expr {log(3.0e-9)}] 30])}]
 
+    # The release delay grows with the depth of the overdrive, as the
+    # stages take longer to leave saturation, so it is fitted as a line in
+    # the logarithm of the peak over the threshold.
     set rise_residuals {}
     set fall_residuals {}
+    set depths {}
     foreach drops $responses rise $rises fall $falls {
-        lassign [disc_crossings $drops $tau_d $threshold] model_rise model_fall
+        lassign [disc_crossings $drops $tau_d $threshold] model_rise model_fall peak
         if {$model_rise eq "" || $model_fall eq ""} {
             error "discriminator fit: the model does not fire and return at every charge"
         }
         lappend rise_residuals [expr {$rise - $model_rise}]
         lappend fall_residuals [expr {$fall - $model_fall}]
+        lappend depths [expr {log($peak / $threshold)}]
     }
-    return [dict create tau_d $tau_d t_rise [mean $rise_residuals] t_fall [mean $fall_residuals] \
+    lassign [line $depths $fall_residuals] k_fall t_fall
+    return [dict create tau_d $tau_d t_rise [mean $rise_residuals] t_fall $t_fall k_fall $k_fall \
                 rise_residuals $rise_residuals fall_residuals $fall_residuals]
 }

@@ -20,6 +20,7 @@ module pewtick #(
   parameter real vtrip    = 0.55,
   parameter real t_rise   = 0.4e-9,
   parameter real t_fall   = 0.4e-9,
+  parameter real k_fall   = 0.0,
   parameter real t_min    = 1.5e-9,
   // servo
   parameter real k_int    = 3.0e5,
@@ -62,7 +63,7 @@ module pewtick #(
     stage1 (.tick(tick), .rest(rest), .v_inp(v_tia), .v_inn(vref_bl), .v_diff(v_s1));
 
   disc_stage2 #(.A2(A2), .tau_d(tau_d), .vtrip(vtrip), .t_rise(t_rise),
-                .t_fall(t_fall), .t_min(t_min), .vdd(vdd), .dt(dt))
+                .t_fall(t_fall), .k_fall(k_fall), .t_min(t_min), .vdd(vdd), .dt(dt))
     stage2 (.tick(tick), .rest(rest), .v_s1(v_s1), .v_s2(v_s2), .v_trip(v_trip), .out(out));
 
   servo #(.k_int(k_int), .slew(slew), .gm_out(gm_out), .v_offset(v_offset),

@@ -24,6 +24,7 @@ module pewtick_tb;
   parameter real vtrip    = 0.55;
   parameter real t_rise   = 0.4e-9;
   parameter real t_fall   = 0.4e-9;
+  parameter real k_fall   = 0.0;
   parameter real t_min    = 1.5e-9;
   parameter real k_int    = 3.0e5;
   parameter real slew     = 3.0e4;
@@ -48,7 +49,7 @@ module pewtick_tb;
 
   pewtick #(.A0(A0), .tau(tau), .Rf(Rf), .Cin(Cin), .v_rest(v_rest), .v_floor(v_floor),
             .vref_bl(vref_bl), .A1(A1), .A2(A2), .tau_d(tau_d), .vtrip(vtrip),
-            .t_rise(t_rise), .t_fall(t_fall), .t_min(t_min), .k_int(k_int),
+            .t_rise(t_rise), .t_fall(t_fall), .k_fall(k_fall), .t_min(t_min), .k_int(k_int),
             .slew(slew), .gm_out(gm_out), .v_offset(v_offset), .i_max(i_max),
             .Vp_zero(Vp_zero), .Vp_step(Vp_step), .vdd(vdd), .dt(STEP_PS * 1.0e-12))
     dut (.tick(tick), .rest(rest), .i_sensor(i_sensor), .code(code), .out(out),

@@ -123,6 +123,20 @@ test disc_known {stage pole and output delays from model crossings} -body {
         [near [dict get $result t_fall] 0.3e-9 0.03]
 } -result {1 1 1}
 
+test disc_release_depth {a release delay that grows with the overdrive's depth} -body {
+    set unit [fit::tia_response $known 1.0 25.0e-9]
+    set rises {}
+    set falls {}
+    foreach charge {2.5 6 15 40} {
+        set drops [lmap value $unit {expr {-$charge * $value}}]
+        lassign [fit::disc_crossings $drops 0.6e-9 0.004] rise fall peak
+        lappend rises [expr {$rise + 0.4e-9}]
+        lappend falls [expr {$fall + 0.3e-9 + 80.0e-12 * log($peak / 0.004)}]
+    }
+    set result [fit::disc $known {2.5 6 15 40} $rises $falls 0.004]
+    list [near [dict get $result k_fall] 80.0e-12 0.03] [near [dict get $result t_fall] 0.3e-9 0.03]
+} -result {1 1}
+
 test disc_swapped {rises and falls swapped do not give the same delays} -body {
     lassign [model_edges $known] rises falls
     set result [fit::disc $known {2.5 6 15 40} $falls $rises 0.004]
