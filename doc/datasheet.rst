@@ -564,7 +564,91 @@ equals the jitter bench's own at tt.
 8. Charge scan and walk correction
 ----------------------------------
 
-SCAN-SECTION
+``make scan`` runs the model bench at tt, ss_hot and ff_cold for each
+corner's own parameters, then scans the model over 32 charges from 2.5 to
+100 fC, evenly spaced on a logarithmic scale. For each charge it records
+the time of arrival (TOA, from the start of the current pulse to out's
+rising edge) and the time over threshold (TOT, out's width). The walk
+correction fits TOA against TOT with a third-order polynomial in TOT by
+least squares over the scan, the form of the time-walk correction in
+"Characterization of the CMS Endcap Timing Layer readout chip prototype
+with charge injection", section 3.6. The residual is TOA less that fit.
+
+.. figure:: scan_walk.png
+   :width: 90 %
+
+   TOA and TOT against charge from the model at three corners, with the
+   transistor channel at tt (``make scan``, ``make plots``).
+
+.. figure:: scan_residual.png
+   :width: 90 %
+
+   TOA after walk correction from TOT (``make scan``, ``make plots``).
+
+The table gives the scan's figures (model, parameters from the extracted
+core).
+
+.. list-table:: Charge scan of the model, 2.5 to 100 fC
+   :header-rows: 1
+
+   * - Corner
+     - TOA (ps)
+     - TOT (ns)
+     - Residual, rms (ps)
+     - Residual, largest (ps)
+   * - tt
+     - 2252 to 1073
+     - 3.42 to 7.37
+     - 19.1
+     - 49.8
+   * - ss_hot
+     - 3210 to 1377
+     - 3.27 to 9.75
+     - 19.0
+     - 57.2
+   * - ff_cold
+     - 2056 to 895
+     - 2.50 to 6.31
+     - 17.5
+     - 50.7
+
+TOA falls by 1.2 ns over the range at tt, and the correction leaves 19 ps
+rms. The residual is largest at the ends. Between 30 and 80 fC the TOT
+grows by only 0.45 ns at tt as the TIA nears its floor, so the cubic must
+map a small TOT step to a large TOA step there, and at 100 fC the TIA
+clips and TOT jumps. A finer correction (a table of TOA against TOT, or a
+cubic over a narrower range) would leave less.
+
+The scan is checked against the transistor channel at three charges at tt
+(waveforms bench of benches/plots.toml, extracted core). The model's TOA
+is 30 ps early at 2.5 fC, 5 ps late at 15 fC and 25 ps early at 100 fC,
+where the transistors' TIA leaves its floor more slowly than the model's
+clipped amplifier. Its TOT is within 0.12 ns up to 15 fC and 0.19 ns short
+at 100 fC.
+
+.. list-table:: Model against transistors at tt
+   :header-rows: 1
+
+   * - Charge (fC)
+     - TOA, model (ps)
+     - TOA, transistors (ps)
+     - TOT, model (ns)
+     - TOT, transistors (ns)
+   * - 2.5
+     - 2252
+     - 2282
+     - 3.42
+     - 3.31
+   * - 15
+     - 1443
+     - 1438
+     - 5.85
+     - 5.80
+   * - 100
+     - 1073
+     - 1099
+     - 7.37
+     - 7.56
 
 9. Layout of the drawn core
 ---------------------------
@@ -751,17 +835,19 @@ faults, the check that must catch each and its figure.
      - LVS mismatch
    * - TIA feedback resistor drawn 23 um long instead of 46 um, in the
        schematic and in the layout script alike
-     - model_firing
+     - model_firing, pending
      - Gq 3.45 against 4.43 mV/fC and a firing charge of 1.81 fC against
        1.20 fC at tt, model 4.1 ps from the transistors (model bench on a
-       patched copy, extracted)
+       patched copy, extracted). signoff cannot count the fault caught,
+       because model_firing misses at ss_hot and ff_hot without it.
 
 13. What is open
 ----------------
 
-The rows below are not met. CI prints each from the pending list, and each
+The rows below are not met. CI prints each from the pending list. Each row
 has three or more recorded attempts and the analysis in the design notes,
-so they stand as unmet with their best figures. The table gives the best
+so it stands as unmet with its best figure, and the planted fault waits on
+the row it is planted against. The table gives the best
 figure and the section of the design notes that records the attempts.
 
 .. list-table:: Rows not met
@@ -791,6 +877,11 @@ figure and the section of the design notes that records the attempts.
        ff_hot, where threshold_corners misses on the transistors for the
        same causes
      - 8.1 and 11.3
+   * - fault feedback_resistor_short
+     - planted against model_firing, which misses without it, so signoff
+       cannot count it caught. At tt it moves the model's firing charge
+       from 1.20 to 1.81 fC.
+     - 11.2 and 11.3
    * - tia_baseline_fast
      - the TIA input rests at 0.374 V at ff_hot and 0.354 to 0.410 V at
        the fast crossings against the plan's 0.45 V floor. Every row holds

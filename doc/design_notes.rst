@@ -1080,3 +1080,13 @@ listed in the pending list:
    (1.51 fC). threshold_corners misses on the transistors too (1.38 to
    1.91 fC extracted, worst at ss_hot) for the causes of 8.1, so the row
    stands in the pending list with that row and its attempts.
+
+   The feedback-resistor fault is planted against this row. A run of the
+   faults check alone (``signoff run --only faults`` on a configuration
+   holding the model bench, this row and the fault) found the row failing
+   without the fault at ss_hot and ff_hot, and signoff cannot count a
+   fault caught by a row that fails without it. The fault therefore stands
+   in the pending list too, with the tt figures of 11.2, until
+   threshold_corners and this row are met. Under the patch the model bench
+   also stopped at ff_hot, where the servo could no longer hold the
+   model's baseline and the model fired with no pulse.
