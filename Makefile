@@ -90,8 +90,8 @@ layout-png: layout
 # Datasheet plots
 # ----------------------------------------------------------------------
 # The channel runs are made every time. The histograms read the runs of
-# servo-removed, which is made only where they are missing, and the scan
-# plots read the model's scan, which is never made here.
+# servo-removed and the scan plots those of scan, each made only where
+# they are missing.
 plots: layout-png plots-channel plots-thresholds plots-scan
 
 # a picture over 100 kB fails
@@ -124,7 +124,7 @@ plots-thresholds:
 	$(call small,doc/threshold_histograms.png)
 
 plots-scan:
-	@test -d $(SCAN) || { echo "plots: $(SCAN) is missing, run make scan first"; exit 1; }
+	@if [ ! -f $(SCAN)/summary.txt ]; then $(MAKE) scan; fi
 	gnuplot -e "scan='$(SCAN)'; output='doc/scan_walk.png'" benches/plots/scan_walk.gp
 	gnuplot -e "scan='$(SCAN)'; output='doc/scan_residual.png'" benches/plots/scan_residual.gp
 	$(call small,doc/scan_walk.png doc/scan_residual.png)

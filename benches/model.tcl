@@ -290,6 +290,9 @@ proc model::main {} {
 
     # model at 15 fC and its firing charge
     set pulse [fit::figures [icarus $folder $parameters {+charge=15}] {toa_ps tot_ns}]
+    if {[dict get $pulse toa_ps] <= 0 || [dict get $pulse tot_ns] <= 0} {
+        error "the model gave no whole output pulse at 15 fC"
+    }
     set fire [fit::figures [icarus $folder $parameters {+fire}] {qfire_fc}]
 
     # transistor channel at 15 fC

@@ -30,8 +30,8 @@ set s2_node    = xchan.s2
 set vtrip_node = xchan.xcore.vtrip
 
 * The largest step is 50 ps, which ngspice shortens at the edges itself.
-* Against a 10 ps step the arrivals moved by at most 3.2 ps and
-* the run took a quarter of the time (tt, extracted).
+* Against a 10 ps step and pulses 200 ns apart the arrivals moved by at
+* most 3.2 ps (tt, extracted).
 save v(out) v(vdd) v($tia_node) v($s2_node) v($vtrip_node)
 tran 10p 320n 0 50p
 
