@@ -1045,12 +1045,14 @@ listed in the pending list:
 
    * The first discriminator model fired when the integral of the
      overdrive since the crossing reached a constant, fitted on steps of
-     2 to 64 mV. The step delays fell as the inverse square root of the
-     overdrive (2075 ps at 2 mV, 767 ps at 64 mV, tt), as two poles give,
-     and the model was 90 ps late at 15 fC. Two linear stage poles fitted on
-     the same steps were 46 ps late, because a step starts the stages from
-     rest while the TIA's edge moves them before the crossing. The fit now
-     drives the block with the TIA's own waveform.
+     2 to 64 mV at the discriminator's input. The step delays fell as the
+     inverse square root of the overdrive (2075 ps at 2 mV, 767 ps at
+     64 mV, tt, extracted), as two poles give, and in a trial fit outside
+     the bench that model was 90 ps late at 15 fC. Two linear stage poles
+     fitted on the same steps were 46 ps late in the same trial, because a
+     step starts the stages from rest while the TIA's edge moves them
+     before the crossing. The bench now drives the block with the TIA's
+     own waveform.
    * The discriminator run was 29 ps faster than the channel at ss_hot at
      15 fC. A 5 fF capacitor stood for the servo on s2, and the channel's
      wire loads were missing. The servo cell with its integrator held and
