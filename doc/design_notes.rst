@@ -1038,7 +1038,11 @@ listed in the pending list:
    The model's firing charge at code 5 sits 0.18 fC below the dcshift
    bench's 1.38 fC at tt (extracted). The two stage poles give less of a
    dynamic part near threshold than the transistors, whose first stage is
-   no longer linear there, and the fit is made from 2.5 fC up.
+   no longer linear there, and the fit is made from 2.5 fC up. A slower
+   tau_d closes the gap but not the delays: on the tt bench data a tau_d
+   of 1.0 ns gives a firing charge of 1.38 fC, while the rise residuals
+   over 2.5 to 40 fC spread from -147 to +113 ps, against -13 to +12 ps at
+   the fitted 0.71 ns (trial outside the bench).
 
 11.2 Failures while fitting
    Each was found on the model bench and mended as follows.
