@@ -1074,7 +1074,7 @@ listed in the pending list:
      echoed under a meas name appeared twice and the reader refused it.
      The meas vectors now have other names.
    * The feedback-resistor fault was first planted at 15 um. The TIA's
-     rest then fell 60 mV, the servo needed 12 uA against its 8.3 uA, and
+     rest then fell 60 mV, the model's equilibrium asked about 12 uA of the servo (46 mV over the 3.75 kohm transimpedance of the TIA run) against its 8.3 uA, and
      the model fired with no pulse, so the row failed by a crash instead of
      by its figure. At 23 um the fault gives Gq 3.45 mV/fC and a firing
      charge of 1.81 fC at tt, with the model still 4.1 ps from the
