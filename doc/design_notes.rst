@@ -1074,9 +1074,10 @@ listed in the pending list:
      echoed under a meas name appeared twice and the reader refused it.
      The meas vectors now have other names.
    * The feedback-resistor fault was first planted at 15 um. The TIA's
-     rest then fell 60 mV, the model's equilibrium asked about 12 uA of the servo (46 mV over the 3.75 kohm transimpedance of the TIA run) against its 8.3 uA, and
-     the model fired with no pulse, so the row failed by a crash instead of
-     by its figure. At 23 um the fault gives Gq 3.45 mV/fC and a firing
+     rest then fell 60 mV, and the model's equilibrium asked about 12 uA of
+     the servo (46 mV over the TIA run's 3.75 kohm transimpedance) against
+     its 8.3 uA. The model fired with no pulse, so the row failed by a
+     crash instead of by its figure. At 23 um the fault gives Gq 3.45 mV/fC and a firing
      charge of 1.81 fC at tt, with the model still 4.1 ps from the
      transistors (signoff sim on a patched copy).
 
