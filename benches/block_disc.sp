@@ -37,11 +37,14 @@ rsource    src     inp     1k
 vinn       inn     base    0
 itest      0       vtrip   0  ac 0
 
+* ladder tap at code 5, 80 mV above the replica's trip point
+bvtarget   vtarget 0       v=v(vtrip)+0.08
+
 * ----------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------
 xs1        inp  inn  s1p  s1n  ib_s1  vdd  0              disc_stage1
-xs2        s1p  s1n  s2   out  vtrip  ib_s2  vdd  0       disc_stage2
+xs2        s1p  s1n  vtarget  s2  out  vtrip  cmg  cmg  ib_s2  vdd  0   disc_stage2
 
 * ----------------------------------------------------------------------
 * Loads
@@ -49,6 +52,7 @@ xs2        s1p  s1n  s2   out  vtrip  ib_s2  vdd  0       disc_stage2
 * servo OTA input and ladder gate on s2 and vtrip, next gate on out
 cs2        s2      0       10f
 cvtrip     vtrip   0       10f
+cvtarget   vtarget 0       10f
 cout       out     0       20f
 
 * ----------------------------------------------------------------------
@@ -96,11 +100,13 @@ op
 let level = v(inn) + $voff_target - $threshold_in
 set level = $&level
 let tail1_v = v(xs1.tail)
-let tail2_v = v(xs2.tail)
+let tail2_v = v(xs2.srcn)
 let vtrip_v = v(vtrip)
 let s2_v = v(s2)
 let s2_above_mv = 1000*(v(s2) - v(vtrip))
 let s1cm_v = (v(s1p) + v(s1n))/2
+let s2_swing_v = v(xs2.top) - (v(s2) + v(xs2.s2b))/2
+echo "s2_swing_v = $&s2_swing_v"
 echo "tail1_v = $&tail1_v"
 echo "tail2_v = $&tail2_v"
 echo "vtrip_v = $&vtrip_v"
@@ -123,8 +129,14 @@ let a2 = a2_vec[0]
 let s1_edge = a1/sqrt(2)
 meas ac s1_bw when a1_vec=s1_edge fall=1
 let s1_bw_mhz = s1_bw/1e6
+let s2_edge = a2/sqrt(2)
+meas ac s2_bw when a2_vec=s2_edge fall=1
+let s2_bw_mhz = s2_bw/1e6
+let s2_tau_ns = 1e9/(2*pi*s2_bw)
 echo "a1 = $&a1"
 echo "a2 = $&a2"
+echo "s2_bw_mhz = $&s2_bw_mhz"
+echo "s2_tau_ns = $&s2_tau_ns"
 echo "s1_bw_mhz = $&s1_bw_mhz"
 let input_current = -i(vpulse)
 let cin_vec = imag(input_current/v(inp))/(2*pi*frequency)
@@ -152,6 +164,9 @@ meas tran out_rest  find v(out) at=15n
 meas tran out_after1 find v(out) at=55n
 meas tran out_after3 find v(out) at=135n
 meas tran idd avg i(vdd) from=5n to=15n
+let s2_slope = deriv(v(s2))
+meas tran s2_fastest min s2_slope from=100n to=104n
+let s2_slew_v_per_ns = -1e-9*s2_fastest
 let delay_10mv_ps = 1e12*(t_out1 - t_in1)
 let delay_100mv_ps = 1e12*(t_out2 - t_in2)
 let recovery_500mv_ns = 1e9*(t_back3 - 103n)
@@ -163,6 +178,7 @@ echo "delay_100mv_ps = $&delay_100mv_ps"
 echo "recovery_500mv_ns = $&recovery_500mv_ns"
 echo "out_returns_low = $&out_returns_low"
 echo "supply_ma = $&supply_ma"
+echo "s2_slew_v_per_ns = $&s2_slew_v_per_ns"
 .endc
 
 .end

@@ -36,7 +36,7 @@ vinn      inn      base     0
 * Both stages and the ladder at code 5
 * ----------------------------------------------------------------------
 xs1       inp  inn  s1p  s1n  ib_s1  vdd  vss                    disc_stage1
-xs2       s1p  s1n  s2   out  vtrip  ib_s2  vdd  vss             disc_stage2
+xs2       s1p  s1n  vtarget  s2  out  vtrip  cmg  cmg  ib_s2  vdd  vss  disc_stage2
 xlad      vtrip  thr0  thr1  thr2  thr3  vtarget  ibn  ibp  vdd  vss  ladder
 
 * code pins from one source, swept for the ladder's codes

@@ -8,7 +8,7 @@
 * The ladder stays so that vtrip carries the same load as in the channel.
 xtia    in tia_out tia_out vref_bl rep rep ib_tia vdd vss          tia
 xs1     tia_out vref_fixed s1p s1n ib_s1 vdd vss                    disc_stage1
-xs2     s1p s1n s2 out vtrip ib_s2 vdd vss                          disc_stage2
+xs2     s1p s1n vtarget s2 out vtrip cmg cmg ib_s2 vdd vss          disc_stage2
 xlad    vtrip thr0 thr1 thr2 thr3 vtarget ibn_lad ibp_lad vdd vss   ladder
 xbias   iref ib_tia ib_s1 ib_s2 ib_fixed ibn_lad ibp_lad vdd vss    bias
 

@@ -1,59 +1,98 @@
 * ----------------------------------------------------------------------
-* disc_stage2.spice    Second discriminator stage and matched inverters
+* disc_stage2.spice    Degenerated second stage and matched inverters
 * ----------------------------------------------------------------------
 
-.subckt disc_stage2 inp inn s2 out vtrip ib vdd vss
+.subckt disc_stage2 inp inn vtarget s2 out vtrip cmo cmg ib vdd vss
 
 * ----------------------------------------------------------------------
-* Bias input
+* Tail halves
 * ----------------------------------------------------------------------
-* The tail copies the replica inverter's current instead of ib. The
-* stage gain is the pair's gm over the load inverter's, so a tail that
-* follows the inverters holds the gain over process and supply. The
-* diode only terminates the bias output.
-* two 5 um units at 10 uA
-xm_bias    ib      ib      vss     vss  sg13_lv_nmos  w=10u   l=1u    ng=2
+* four 5 um units at 10 uA from the constant-gm core
+xm_bias    ib      ib      vss     vss  sg13_lv_nmos  w=20u   l=1u    ng=4
+* 56 units, 140 uA into each source, wide for 0.12 V of tail at ss_hot
+xm_tail_p  srcp    ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
+* matched to xm_tail_p
+xm_tail_n  srcn    ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
 
 * ----------------------------------------------------------------------
-* Tail
+* Degenerated pair
 * ----------------------------------------------------------------------
-* 4x the replica NMOS, about 0.3 mA at 27 C
-xm_tail    tail    vtrip   vss     vss  sg13_lv_nmos  w=12u   l=0.6u  ng=2
+* Seen at s2 alone the gain is R2 / (Rs + 2/gm), with no DC current in Rs
+* at balance. At ff_cold stage 1's outputs rest near 1.1 V, so the pair
+* is kept narrow enough that its gate-source voltage leaves it in
+* saturation there.
+* 0.18 um for output resistance, 3.6 um2 to keep stage 1's pole high
+xm_inp     s2b     inp     srcp    vss  sg13_lv_nmos  w=20u   l=0.18u ng=4
+* matched to xm_inp
+xm_inn     s2      inn     srcn    vss  sg13_lv_nmos  w=20u   l=0.18u ng=4
+* Rs, about 0.35 kohm between the sources
+xr_degen   srcp    srcn    vss          rppd          w=1u    l=1.2u  b=0
 
 * ----------------------------------------------------------------------
-* Input pair and 1:3 mirror load
+* Loads and common-mode feed
 * ----------------------------------------------------------------------
-* The inn side and the mirror output are three times the inp side, so
-* s2 can be pulled up by three times the tail current. At 1.08 V and
-* -40 C the load inverter needs about 0.25 mA at vtrip + 0.33 V, which
-* a 1:1 pair cannot source from its 0.1 mA tail.
-* one unit, sets the gain near 1.4 with the 1:3 split
-xm_inp     sb      inp     tail    vss  sg13_lv_nmos  w=2.6u  l=0.3u  ng=1
-* three units of xm_inp
-xm_inn     s2      inn     tail    vss  sg13_lv_nmos  w=7.8u  l=0.3u  ng=3
-* wide for a low saturation voltage at the full tail current
-xm_mir_in  sb      sb      vdd     vdd  sg13_lv_pmos  w=10u   l=0.3u  ng=2
-* three units of xm_mir_in
-xm_mir_out s2      sb      vdd     vdd  sg13_lv_pmos  w=30u   l=0.3u  ng=6
+* R2, 2.3 kohm, 0.25 V of swing at ss_cold and top below vdd at ss_hot
+xr_load_n  top     s2      vss          rppd          w=1u    l=8.8u  b=0
+* matched to xr_load_n
+xr_load_p  top     s2b     vss          rppd          w=1u    l=8.8u  b=0
+* 1.8 kohm feed, drops at most 0.5 V with the PMOS trim off
+xr_feed    vdd     top     vss          rppd          w=1u    l=6.9u  b=0
+* trim in parallel with the feed, carries 0.4 mA with 0.1 V across at ss_hot
+xm_trim    top     cmg     vdd     vdd  sg13_lv_pmos  w=96u   l=0.13u ng=16
+
+* ----------------------------------------------------------------------
+* Common-mode loop
+* ----------------------------------------------------------------------
+* The loop holds the outputs' midpoint at vtarget, so the pair rests at
+* balance at every code. The top node carries no signal, since the tail
+* current is fixed. The amplifier output cmo reaches the trim gate cmg
+* through the channel top, where the loop bench can open it.
+* 21 kohm sense resistors, ten times R2
+xr_sense_n s2      cm      vss          rppd          w=0.5u  l=40.5u b=0
+* matched to xr_sense_n
+xr_sense_p s2b     cm      vss          rppd          w=0.5u  l=40.5u b=0
+* one unit, 2.5 uA tail
+xm_cm_tail cm_src  ib      vss     vss  sg13_lv_nmos  w=5u    l=1u    ng=1
+* Small devices keep the mirror's pole far above the loop's crossover.
+* sense side
+xm_cm_sns  cm_d    cm      cm_src  vss  sg13_lv_nmos  w=2u    l=0.5u  ng=1
+* target side, drives the trim gate
+xm_cm_tgt  cmo     vt_slow cm_src  vss  sg13_lv_nmos  w=2u    l=0.5u  ng=1
+* mirror diode
+xm_cm_dio  cm_d    cm_d    vdd     vdd  sg13_lv_pmos  w=1u    l=0.5u  ng=1
+* mirror output
+xm_cm_out  cmo     cm_d    vdd     vdd  sg13_lv_pmos  w=1u    l=0.5u  ng=1
+* dominant pole of the loop, 2 pF to vdd in two units
+xc_cm_1    cmo     vdd                  cap_cmim      w=22u   l=22u
+xc_cm_2    cmo     vdd                  cap_cmim      w=22u   l=22u
+
+* target filter
+* The servo OTA's input pair couples its own signal into vtarget, which
+* the loop would carry straight to s2, so the target reaches the loop
+* behind an RC of about 1.7 us. Without it the servo loop's phase margin
+* fell to 53 deg at ss_cold.
+* 480 kohm, four series bars of 230 um
+xr_vt_1    vtarget vt_1    vss          rppd          w=0.5u  l=230u  b=0
+xr_vt_2    vt_1    vt_2    vss          rppd          w=0.5u  l=230u  b=0
+xr_vt_3    vt_2    vt_3    vss          rppd          w=0.5u  l=230u  b=0
+xr_vt_4    vt_3    vt_slow vss          rppd          w=0.5u  l=230u  b=0
+* 3.6 pF to vss in two units
+xc_vt_1    vt_slow vss                  cap_cmim      w=30u   l=30u
+xc_vt_2    vt_slow vss                  cap_cmim      w=30u   l=30u
 
 * ----------------------------------------------------------------------
 * Matched inverters
 * ----------------------------------------------------------------------
-* The load, output and replica inverters are equal, so s2 sits at vtrip
-* at balance and the output inverter trips at the replica's voltage.
-* Each has 11 um2 of gate on a 0.6 um channel against trip mismatch,
-* which loads s2 with an estimated 0.2 pF from the gate capacitances.
-* load on s2, about 75 uA and 1 mS at 27 C
-xm_load_n  s2      s2      vss     vss  sg13_lv_nmos  w=3u    l=0.6u  ng=1
-* five times the NMOS width puts vtrip near 0.51 V at 1.08 V
-xm_load_p  s2      s2      vdd     vdd  sg13_lv_pmos  w=15u   l=0.6u  ng=2
-* output inverter, equal to the load
+* The output and replica inverters are equal, so the output inverter
+* trips at vtrip. Each has 11 um2 of gate on a 0.6 um channel against
+* trip mismatch.
+* output inverter, about 75 uA and 1 mS at 27 C
 xm_inv_n   trip    s2      vss     vss  sg13_lv_nmos  w=3u    l=0.6u  ng=1
-* equal to xm_load_p
+* five times the NMOS width puts vtrip near 0.51 V at 1.08 V
 xm_inv_p   trip    s2      vdd     vdd  sg13_lv_pmos  w=15u   l=0.6u  ng=2
-* replica, equal to the load
+* replica, equal to the output inverter
 xm_rep_n   vtrip   vtrip   vss     vss  sg13_lv_nmos  w=3u    l=0.6u  ng=1
-* equal to xm_load_p
+* equal to xm_inv_p
 xm_rep_p   vtrip   vtrip   vdd     vdd  sg13_lv_pmos  w=15u   l=0.6u  ng=2
 
 * ----------------------------------------------------------------------

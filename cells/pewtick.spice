@@ -6,14 +6,15 @@
 * Channel with its two loops brought out
 * ----------------------------------------------------------------------
 * The loop bench breaks the TIA loop between out and fb, the replica loop
-* between rep and rep_fb, and the servo loop between s2 and the servo
-* input, so all their ends are ports here.
-.subckt pewtick_core in iref thr0 thr1 thr2 thr3 out tia_out fb rep rep_fb s2 s2_servo vdd vss
+* between rep and rep_fb, the servo loop between s2 and the servo input,
+* and stage 2's common-mode loop between its amplifier and the trim gate,
+* so all their ends are ports here.
+.subckt pewtick_core in iref thr0 thr1 thr2 thr3 out tia_out fb rep rep_fb s2 s2_servo cmo cmg vdd vss
 
 * blocks
 xtia    in tia_out fb vref_bl rep rep_fb ib_tia vdd vss             tia
 xs1     tia_out vref_bl s1p s1n ib_s1 vdd vss                       disc_stage1
-xs2     s1p s1n s2 out vtrip ib_s2 vdd vss                          disc_stage2
+xs2     s1p s1n vtarget s2 out vtrip cmo cmg ib_s2 vdd vss          disc_stage2
 xsrv    s2_servo vtarget vc in ib_srv vdd vss                       servo
 xlad    vtrip thr0 thr1 thr2 thr3 vtarget ibn_lad ibp_lad vdd vss   ladder
 xbias   iref ib_tia ib_s1 ib_s2 ib_srv ibn_lad ibp_lad vdd vss      bias
@@ -42,5 +43,5 @@ cw_ibp_lad  ibp_lad   vss  30f
 * Channel
 * ----------------------------------------------------------------------
 .subckt pewtick in iref thr0 thr1 thr2 thr3 out vdd vss
-xcore   in iref thr0 thr1 thr2 thr3 out tia_out tia_out rep rep s2 s2 vdd vss   pewtick_core
+xcore   in iref thr0 thr1 thr2 thr3 out tia_out tia_out rep rep s2 s2 cmo cmo vdd vss   pewtick_core
 .ends pewtick
