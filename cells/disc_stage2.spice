@@ -19,14 +19,14 @@ xm_tail_n  srcn    ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
 * ----------------------------------------------------------------------
 * Seen at s2 alone the gain is R2 / (Rs + 2/gm), with no DC current in Rs
 * at balance. At ff_cold stage 1's outputs rest near 1.1 V, so the pair
-* is kept narrow enough that its gate-source voltage leaves it in
+* is short and narrow enough that its gate-source voltage keeps it in
 * saturation there.
-* 0.18 um for output resistance, 3.6 um2 to keep stage 1's pole high
-xm_inp     s2b     inp     srcp    vss  sg13_lv_nmos  w=20u   l=0.18u ng=4
+* 12 um at 0.13 um, 1.6 um2 of gate on stage 1's outputs
+xm_inp     s2b     inp     srcp    vss  sg13_lv_nmos  w=12u   l=0.13u ng=2
 * matched to xm_inp
-xm_inn     s2      inn     srcn    vss  sg13_lv_nmos  w=20u   l=0.18u ng=4
-* Rs, about 0.35 kohm between the sources
-xr_degen   srcp    srcn    vss          rppd          w=1u    l=1.2u  b=0
+xm_inn     s2      inn     srcn    vss  sg13_lv_nmos  w=12u   l=0.13u ng=2
+* Rs, about 0.2 kohm between the sources
+xr_degen   srcp    srcn    vss          rppd          w=1u    l=0.6u  b=0
 
 * ----------------------------------------------------------------------
 * Loads and common-mode feed
