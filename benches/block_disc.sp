@@ -100,7 +100,7 @@ op
 let level = v(inn) + $voff_target - $threshold_in
 set level = $&level
 let tail1_v = v(xs1.tail)
-let tail2_v = v(xs2.srcn)
+let tail2_v = v(xs2.src)
 let vtrip_v = v(vtrip)
 let s2_v = v(s2)
 let s2_above_mv = 1000*(v(s2) - v(vtrip))

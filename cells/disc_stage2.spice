@@ -1,40 +1,38 @@
 * ----------------------------------------------------------------------
-* disc_stage2.spice    Degenerated second stage and matched inverters
+* disc_stage2.spice    Resistively loaded second stage and inverters
 * ----------------------------------------------------------------------
 
 .subckt disc_stage2 inp inn vtarget s2 out vtrip cmo cmg ib vdd vss
 
 * ----------------------------------------------------------------------
-* Tail halves
+* Tail
 * ----------------------------------------------------------------------
 * four 5 um units at 10 uA from the constant-gm core
 xm_bias    ib      ib      vss     vss  sg13_lv_nmos  w=20u   l=1u    ng=4
-* 56 units, 140 uA into each source, wide for 0.12 V of tail at ss_hot
-xm_tail_p  srcp    ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
-* matched to xm_tail_p
-xm_tail_n  srcn    ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
+* 56 units, 140 uA, wide for 0.12 V of tail at ss_hot
+xm_tail_p  src     ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
+* equal to xm_tail_p, 0.28 mA in all
+xm_tail_n  src     ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
 
 * ----------------------------------------------------------------------
-* Degenerated pair
+* Input pair
 * ----------------------------------------------------------------------
-* Seen at s2 alone the gain is R2 / (Rs + 2/gm), with no DC current in Rs
-* at balance. At ff_cold stage 1's outputs rest near 1.1 V, so the pair
-* is short and narrow enough that its gate-source voltage keeps it in
-* saturation there.
-* 12 um at 0.13 um, 1.6 um2 of gate on stage 1's outputs
-xm_inp     s2b     inp     srcp    vss  sg13_lv_nmos  w=12u   l=0.13u ng=2
+* Seen at s2 alone the gain is gm x R2 / 2. At ff_cold stage 1's outputs
+* rest near 1.1 V, so the pair is short enough that its gate-source
+* voltage keeps it in saturation there, and wide enough that the tail
+* keeps its room at ss_hot.
+* 20 um at 0.13 um, 2.6 um2 of gate on stage 1's outputs
+xm_inp     s2b     inp     src     vss  sg13_lv_nmos  w=20u   l=0.13u ng=4
 * matched to xm_inp
-xm_inn     s2      inn     srcn    vss  sg13_lv_nmos  w=12u   l=0.13u ng=2
-* Rs, about 0.2 kohm between the sources
-xr_degen   srcp    srcn    vss          rppd          w=1u    l=0.6u  b=0
+xm_inn     s2      inn     src     vss  sg13_lv_nmos  w=20u   l=0.13u ng=4
 
 * ----------------------------------------------------------------------
 * Loads and common-mode feed
 * ----------------------------------------------------------------------
-* R2, 2.3 kohm, 0.25 V of swing at ss_cold and top below vdd at ss_hot
-xr_load_n  top     s2      vss          rppd          w=1u    l=8.8u  b=0
+* R2, 1.95 kohm, 0.2 V of swing at ss_cold and top below vdd at ss_hot
+xr_load_n  top     s2      vss          rppd          w=1u    l=7.5u  b=0
 * matched to xr_load_n
-xr_load_p  top     s2b     vss          rppd          w=1u    l=8.8u  b=0
+xr_load_p  top     s2b     vss          rppd          w=1u    l=7.5u  b=0
 * 1.8 kohm feed, drops at most 0.5 V with the PMOS trim off
 xr_feed    vdd     top     vss          rppd          w=1u    l=6.9u  b=0
 * trim in parallel with the feed, carries 0.4 mA with 0.1 V across at ss_hot
@@ -47,12 +45,12 @@ xm_trim    top     cmg     vdd     vdd  sg13_lv_pmos  w=96u   l=0.13u ng=16
 * balance at every code. The top node carries no signal, since the tail
 * current is fixed. The amplifier output cmo reaches the trim gate cmg
 * through the channel top, where the loop bench can open it.
-* 21 kohm sense resistors, ten times R2
+* 21 kohm sense resistors, about ten times R2
 xr_sense_n s2      cm      vss          rppd          w=0.5u  l=40.5u b=0
 * matched to xr_sense_n
 xr_sense_p s2b     cm      vss          rppd          w=0.5u  l=40.5u b=0
-* one unit, 2.5 uA tail
-xm_cm_tail cm_src  ib      vss     vss  sg13_lv_nmos  w=5u    l=1u    ng=1
+* a quarter unit, 0.6 uA tail, for a crossover near 1 MHz
+xm_cm_tail cm_src  ib      vss     vss  sg13_lv_nmos  w=1.25u l=1u    ng=1
 * Small devices keep the mirror's pole far above the loop's crossover.
 * sense side
 xm_cm_sns  cm_d    cm      cm_src  vss  sg13_lv_nmos  w=2u    l=0.5u  ng=1
@@ -62,9 +60,16 @@ xm_cm_tgt  cmo     vt_slow cm_src  vss  sg13_lv_nmos  w=2u    l=0.5u  ng=1
 xm_cm_dio  cm_d    cm_d    vdd     vdd  sg13_lv_pmos  w=1u    l=0.5u  ng=1
 * mirror output
 xm_cm_out  cmo     cm_d    vdd     vdd  sg13_lv_pmos  w=1u    l=0.5u  ng=1
-* dominant pole of the loop, 2 pF to vdd in two units
+* dominant pole of the loop, 6 pF to vdd in six units
+* The loop is slow on purpose. A 100 fC pulse drives the pair into
+* triode and kicks the loop, and a slow loop takes a smaller kick, which
+* the recovery bench sees at 25 ns.
 xc_cm_1    cmo     vdd                  cap_cmim      w=22u   l=22u
 xc_cm_2    cmo     vdd                  cap_cmim      w=22u   l=22u
+xc_cm_3    cmo     vdd                  cap_cmim      w=22u   l=22u
+xc_cm_4    cmo     vdd                  cap_cmim      w=22u   l=22u
+xc_cm_5    cmo     vdd                  cap_cmim      w=22u   l=22u
+xc_cm_6    cmo     vdd                  cap_cmim      w=22u   l=22u
 
 * target filter
 * The servo OTA's input pair couples its own signal into vtarget, which
