@@ -98,10 +98,80 @@ test range_orders {range of unequal values in both orders} -body {
 } -result {{-0.5 0.25} {-0.5 0.25}}
 
 test split_row {a row lists the run that gave no value} -body {
-    set runs [samples::read_runs [file join $cases split_run] threshold {qth_fc servo_ua}]
-    lassign [mismatch_split::row tia $runs] text failed
-    list [regexp {^tia\s+2\s+1\.6500\s+0\.2121\s+0\.6364\s+-0\.500 to\s+0\.250$} $text] $failed
-} -result {1 tt_temp_125.0_sample_3}
+    set runs [samples::read_runs [file join $cases split_run] threshold $mismatch_split::figures]
+    lassign [mismatch_split::row tia $runs] text failed notes
+    list [regexp {^tia\s+2\s+1\.6500\s+0\.2121\s+0\.6364\s+-0\.500 to\s+0\.250\s+50\.000\s+2\.828\s+5\.66$} $text] \
+         $failed $notes
+} -result {1 tt_temp_125.0_sample_3 {}}
+
+# temperatures
+test temperatures_known {temperatures as signoff names them, in the order given} -body {
+    list [mismatch_split::temperatures -40,125] [mismatch_split::temperatures { 125 , -40.0 }] \
+         [mismatch_split::temperatures 27.5]
+} -result {{-40.0 125.0} {125.0 -40.0} 27.5}
+
+test temperatures_garbled {a word that is not a number fails} -body {
+    mismatch_split::temperatures -40,hot
+} -returnCodes error -match glob -result {*'hot' is not a number*}
+
+test temperatures_empty {an empty list fails} -body {
+    mismatch_split::temperatures ""
+} -returnCodes error -match glob -result {*no temperature*}
+
+test temperatures_twice {a temperature given twice fails} -body {
+    mismatch_split::temperatures -40,125,-40.0
+} -returnCodes error -match glob -result {*-40.0 twice*}
+
+# tables
+proc split_tables {case temps samples} {
+    set runs [samples::read_runs [file join $::cases $case] threshold $mismatch_split::figures]
+    return [mismatch_split::tables [dict create tia $runs] $temps $samples]
+}
+
+test tables_both {one table a temperature, each from its own runs} -body {
+    lassign [split_tables split_both {-40.0 125.0} 2] lines problems
+    list [llength $lines] \
+         [string match "*, tt, -40 C" [lindex $lines 1]] \
+         [regexp {^tia\s+2\s+1\.5000\s+0\.1414\s+0\.4243\s+-0\.100 to\s+0\.200\s+50\.000\s+7\.071\s+14\.14$} [lindex $lines 3]] \
+         [string match "*, tt, 125 C" [lindex $lines 5]] \
+         [regexp {^tia\s+2\s+1\.5200\s+0\.0283\s+0\.0849\s+0\.100 to\s+0\.300\s+50\.000\s+1\.414\s+2\.83$} [lindex $lines 7]] \
+         $problems
+} -result {8 1 1 1 1 {}}
+
+test tables_order {the tables follow the order of the temperatures} -body {
+    lassign [split_tables split_both {125.0 -40.0} 2] lines problems
+    list [string match "*, tt, 125 C" [lindex $lines 1]] [regexp {^tia\s+2\s+1\.5200\s} [lindex $lines 3]] \
+         [string match "*, tt, -40 C" [lindex $lines 5]] [regexp {^tia\s+2\s+1\.5000\s} [lindex $lines 7]] \
+         $problems
+} -result {1 1 1 1 {}}
+
+test tables_missing_temperature {a temperature without runs and a failed run are problems} -body {
+    lassign [split_tables split_run {-40.0 125.0} 3] lines problems
+    list [regexp {^tia\s+0\s+no statistics$} [lindex $lines 3]] $problems
+} -result {1 {{tia at -40.0 C: 0 runs found against 3 samples} {tia tt_temp_125.0_sample_3: no qth_fc in */run.log}}} \
+  -match glob
+
+test tables_unparsed {a line that the reader cannot parse fails its run} -body {
+    lassign [split_tables split_unparsed -40.0 2] lines problems
+    list [regexp {^tia\s+1\s+no statistics$} [lindex $lines 3]] [llength $problems] \
+         [string match "tia tt_temp_-40.0_sample_2: no qth_fc in *" [lindex $problems 0]]
+} -result {1 1 1}
+
+test tables_flat {a response that never leaves zero is a problem} -body {
+    lassign [split_tables split_flat -40.0 2] lines problems
+    list [regexp {^tia\s+2\s+1\.5000\s.*\s+0\.000\s+0\.000\s+-$} [lindex $lines 3]] \
+         [llength $problems] [string match "tia: s2's mean response is 0.0 *" [lindex $problems 0]]
+} -result {1 1 1}
+
+test tables_not_asked {runs at a temperature not asked for are a problem} -body {
+    lassign [split_tables split_both -40.0 2] lines problems
+    set problems
+} -result {{tia: 2 runs at a temperature not asked for}}
+
+test tables_short {fewer runs than samples is a problem} -body {
+    lassign [split_tables split_both {-40.0 125.0} 3] lines problems
+    set problems
+} -result {{tia at -40.0 C: 2 runs found against 3 samples} {tia at 125.0 C: 2 runs found against 3 samples}}
 
 test removed_row {spread removed at one temperature} -body {
     set channel [dict create \
