@@ -54,9 +54,9 @@ crossed:
 	done; \
 	exit $$status
 
-# threshold mismatch by block, 20 samples at tt and 125 C
+# threshold mismatch by block, 20 samples at -40 and 125 C at tt
 mismatch-split: layout
-	tclsh benches/mismatch_split.tcl -samples 20 -cores $(CORES) -signoff $(SIGNOFF)
+	tclsh benches/mismatch_split.tcl -samples 20 -temps -40,125 -cores $(CORES) -signoff $(SIGNOFF)
 
 # threshold spread with and without the servo, 30 samples at -40 and 125 C
 servo-removed: layout

@@ -112,7 +112,7 @@ IHP SG13G2 kit under `PDK_ROOT`, a Python with the klayout module
 | `make gain` | prints Gq, A1, A2 and Gq x A1 x A2 at the typical corner at -40, 27 and 125 C |
 | `make blocks` | runs the block benches at the typical corner |
 | `make crossed` | runs the block benches and the function bench at corners that cross the locked ones (benches/crossed.toml), a design aid |
-| `make mismatch-split` | the threshold run at tt and 125 C with mismatch on one block at a time |
+| `make mismatch-split` | the threshold run at -40 and 125 C (tt) with mismatch on one block at a time |
 | `make servo-removed` | the threshold run with and without the servo |
 | `make scan` | the model's charge scan from 2.5 to 100 fC at tt, ss_hot and ff_cold with walk correction, and the transistors at 2.5, 15 and 100 fC at tt, into build/scan/ |
 | `make plots` | draws the datasheet plots into doc/ from the channel runs of benches/plots.toml at tt (extracted), the servo-removed runs and the model's scan in build/scan, running `make servo-removed` and `make scan` first where their runs are missing |
