@@ -29,15 +29,20 @@ channel: layout
 test:
 	tclsh tests/ci.tcl
 
-# chain gain over temperature
-# The recovery bench prints s2_mv_per_fc, which is Gq x A1 x A2.
+# chain gain over the corners and over temperature
+# The recovery bench prints Gq, A1 and A2 from a 1 fC pulse, and
+# s2_mv_per_fc, which is Gq x A1 x A2.
 gain: layout
-	$(SIGNOFF) sim $(CONFIG) recovery --corner tt --at temp=-40,27,125
+	$(SIGNOFF) sim $(CONFIG) recovery -j $(CORES)
+	$(SIGNOFF) sim $(CONFIG) recovery --corner tt --at temp=-40,27,125 -j $(CORES)
 
-# block runs at the typical corner, at both ends of the temperature range
-# and between them, so that Gq, A0, A1 and A2 are seen over temperature
+# block runs at every corner, then at the typical corner at both ends
+# of the temperature range and between them, so that Gq, A0, A1 and A2
+# are seen over the corners and over temperature
 blocks: layout
-	$(SIGNOFF) sim $(BLOCKS) block_tia block_disc block_servo block_ladder block_bias \
+	$(SIGNOFF) sim $(BLOCKS) block_tia block_tia_op block_disc block_servo block_ladder block_bias \
+	    -j $(CORES)
+	$(SIGNOFF) sim $(BLOCKS) block_tia block_tia_op block_disc block_servo block_ladder block_bias \
 	    --corner tt --at temp=-40,27,125 -j $(CORES)
 
 # block benches and the function bench at the crossed corners

@@ -60,8 +60,9 @@ xmn_sink    vtrip    ibn      vss   vss   sg13_lv_nmos w=7.6u l=4u ng=2
 * Resistor string
 * ----------------------------------------------------------------------
 * The step is centred once on the firing charge that the dcshift bench
-* measures at tt, so that code 5 fires at 1.3 fC with the dynamic
-* overdrive of the output inverter included.
+* measures at tt, with the dynamic overdrive of the output inverter
+* included. Code 5 fires 0.19 fC higher at -40 C than at 125 C, so the
+* step puts the mean of the two ends at 1.3 fC rather than 27 C.
 
 * step 1, 10.4 mV at 10 uA
 xr_step1   tap1    vtrip   vss  rppd  w=1u l=3.99u b=0
