@@ -106,7 +106,9 @@ let s2_v = v(s2)
 let s2_above_mv = 1000*(v(s2) - v(vtrip))
 let s1cm_v = (v(s1p) + v(s1n))/2
 let s2_swing_v = v(xs2.top) - (v(s2) + v(xs2.s2b))/2
+let trim_gate_v = v(cmg)
 echo "s2_swing_v = $&s2_swing_v"
+echo "trim_gate_v = $&trim_gate_v"
 echo "tail1_v = $&tail1_v"
 echo "tail2_v = $&tail2_v"
 echo "vtrip_v = $&vtrip_v"

@@ -33,8 +33,8 @@ xm_inn     s2      inn     src     vss  sg13_lv_nmos  w=20u   l=0.13u ng=4
 xr_load_n  top     s2      vss          rppd          w=1u    l=7.5u  b=0
 * matched to xr_load_n
 xr_load_p  top     s2b     vss          rppd          w=1u    l=7.5u  b=0
-* 1.8 kohm feed, drops at most 0.5 V with the PMOS trim off
-xr_feed    vdd     top     vss          rppd          w=1u    l=6.9u  b=0
+* 2.16 kohm feed, enough drop with the trim off at ss_cold and code 0
+xr_feed    vdd     top     vss          rppd          w=1u    l=8.3u  b=0
 * trim in parallel with the feed, carries 0.4 mA with 0.1 V across at ss_hot
 xm_trim    top     cmg     vdd     vdd  sg13_lv_pmos  w=96u   l=0.13u ng=16
 

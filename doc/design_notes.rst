@@ -216,6 +216,63 @@ says extracted.
    the mean firing charge rose from 1.57 to 1.69 fC. The 3 um by 0.6 um
    NMOS were kept.
 
+2.16 Stage 2 rebuilt as a resistively loaded pair
+   The stage with a mirror load and a self-biased load inverter gave A2
+   of 0.98 to 1.43 over the corners, because the inverter's gm moved
+   about fourfold. Stage 2 is now an NMOS pair on a constant-gm tail with
+   rppd loads R2 to a node top, and a common-mode loop holds the outputs'
+   midpoint at vtarget, so that the pair rests at balance at every code
+   and s2 rests at vtarget. The load inverter is gone. The output
+   inverter and its replica are unchanged.
+
+2.17 Degeneration left too little gain
+   A source resistor between two tail halves, with gm x Rs near 3, gave
+   A2 of 0.56 to 0.65 at R2 = 2.1 kohm (block_disc, five corners). s2 is
+   taken from one output, so A2 is R2 / (Rs + 2/gm), half of the
+   differential gain. R2 cannot rise much, because the constant-gm tail
+   current rises as T / R and makes the swing at 125 C 1.33 times its tt
+   value, which at ss_hot puts top at vdd once R2 passes about 2.3 kohm.
+   Lighter degeneration kept A2 near 1.2 with the corners within 2 %
+   except ff_cold (attempt 1 of 8.5). The resistor was then dropped (2.18).
+
+2.18 Pair in triode at ff_cold
+   Stage 1's outputs rest at 1.11 V at ff_cold and 0.65 V at ss_hot,
+   while the pair's drains sit at vtarget, 0.60 to 0.72 V. A 20 um by
+   0.18 um pair had 0.15 V from drain to source at ff_cold, and A2 fell
+   to 0.94 there against 1.18 at tt, with a dynamic part of 0.74 fC and
+   a firing charge of 2.24 fC (dcshift, ff_cold), against the 2.5 fC
+   that the function bench must fire. A 0.13 um pair has a higher
+   threshold from its halo implant and gains that room back. At 20 um it
+   still leaves the tail 0.12 V at ss_hot, and the firing charge at
+   ff_cold is 1.48 fC.
+
+2.19 Servo margin lost through vtarget
+   With the common-mode loop closed, the servo loop's phase margin fell
+   from 78 to 53 deg at ss_cold (loop, schematic). Opening the
+   common-mode loop at a fixed trim gate restored it, and a 16 kHz RC in
+   front of the loop's vtarget input did the same. The servo OTA's input
+   pair couples its own signal into vtarget, which is a high-impedance
+   ladder tap, and the common-mode loop carried it to s2. The loop now
+   takes vtarget through 480 kohm and 3.6 pF. Its phase margin is 89 to
+   93 deg and the servo's 77 to 81 deg over the corners.
+
+2.20 Recovery kicked the common-mode loop
+   After 100 fC the error at 25 ns reached 0.237 fC at ss_hot and
+   0.230 fC at ff_hot (recovery, schematic). The pair goes into triode
+   during the pulse, its midpoint drops by 40 mV, and a loop crossing at
+   3 to 10 MHz integrated that drop and left s2 13 mV high after the
+   pulse. A faster loop (27 MHz at tt) did not help. The loop now crosses
+   near 1 MHz on 6 pF with a 0.6 uA amplifier, takes a smaller kick, and
+   the error is 0.02 to 0.17 fC.
+
+2.21 Ladder step for the new stage
+   The firing charge at code 5 without mismatch on the new stage is
+   0.19 fC higher at -40 C than at 125 C at tt (dcshift, schematic), of
+   which 0.08 fC is the dynamic part. Centred at 27 C, -40 C would sit at
+   1.50 fC and leave 0.10 fC for three sigma of mismatch. The 10.4 mV
+   step instead puts the mean of the two temperature ends near 1.3 fC,
+   with 1.42 fC at -40 C, 1.22 fC at 125 C and 1.23 fC at 27 C.
+
 3. Bias
 -------
 
