@@ -7,12 +7,15 @@
 * ----------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------
-* four 5 um units at 10 uA from the constant-gm core
-xm_bias    ib      ib      vss     vss  sg13_lv_nmos  w=20u   l=1u    ng=4
+* four 10 um units at 10 uA from the constant-gm core
+xm_bias    ib      ib      vss     vss  sg13_lv_nmos  w=40u   l=2u    ng=4
 * 56 units, 140 uA, wide for 0.12 V of tail at ss_hot
-xm_tail_p  src     ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
+* The 2 um length keeps the tail current from following stage 1's
+* output common mode, which moves after a 100 fC pulse and showed in
+* the recovery bench.
+xm_tail_p  src     ib      vss     vss  sg13_lv_nmos  w=560u  l=2u    ng=56
 * equal to xm_tail_p, 0.28 mA in all
-xm_tail_n  src     ib      vss     vss  sg13_lv_nmos  w=280u  l=1u    ng=56
+xm_tail_n  src     ib      vss     vss  sg13_lv_nmos  w=560u  l=2u    ng=56
 
 * ----------------------------------------------------------------------
 * Input pair
@@ -50,7 +53,7 @@ xr_sense_n s2      cm      vss          rppd          w=0.5u  l=40.5u b=0
 * matched to xr_sense_n
 xr_sense_p s2b     cm      vss          rppd          w=0.5u  l=40.5u b=0
 * a quarter unit, 0.6 uA tail, for a crossover near 1 MHz
-xm_cm_tail cm_src  ib      vss     vss  sg13_lv_nmos  w=1.25u l=1u    ng=1
+xm_cm_tail cm_src  ib      vss     vss  sg13_lv_nmos  w=2.5u  l=2u    ng=1
 * Small devices keep the mirror's pole far above the loop's crossover.
 * sense side
 xm_cm_sns  cm_d    cm      cm_src  vss  sg13_lv_nmos  w=2u    l=0.5u  ng=1
