@@ -101,13 +101,19 @@ xmp_srv       srv_m    pref     vdd      vdd   sg13_lv_pmos w=32u  l=2u   ng=16
 * servo source cascode
 xmp_srv_c     ib_srv   casc_p   srv_m    vdd   sg13_lv_pmos w=8u   l=0.5u ng=2
 
-* ladder source, two pmos references
-xmp_ladn      ladn_m   pref     vdd      vdd   sg13_lv_pmos w=32u  l=2u   ng=16
+* ladder source, seven tenths from iref and three tenths from the core
+* Vp then falls with the core's T / R at -40 C, where the chain gain
+* falls too, and rppd's sheet spread cancels in the core's share.
+xmp_ladn      ladn_m   pref     vdd      vdd   sg13_lv_pmos w=22u  l=2u   ng=11
+* core share, ten fingers of the core pmos pair, 3.1 uA at tt
+xmp_ladn_k    ladn_m   core_p   vdd      vdd   sg13_lv_pmos w=40u  l=2u   ng=10
 * ladder source cascode
 xmp_ladn_c    ibn_lad  casc_p   ladn_m   vdd   sg13_lv_pmos w=8u   l=0.5u ng=2
 
-* ladder sink, one iref diode
-xmn_ladp      ladp_m   iref     vss      vss   sg13_lv_nmos w=32u  l=2u   ng=16
+* ladder sink, seven tenths from iref, as the source
+xmn_ladp      ladp_m   iref     vss      vss   sg13_lv_nmos w=22u  l=2u   ng=11
+* core share, ten fingers of the core diode, 3.1 uA at tt
+xmn_ladp_k    ladp_m   core_n   vss      vss   sg13_lv_nmos w=40u  l=1u   ng=10
 * ladder sink cascode
 xmn_ladp_c    ibp_lad  casc_n   ladp_m   vss   sg13_lv_nmos w=16u  l=0.5u ng=8
 

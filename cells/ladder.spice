@@ -61,39 +61,39 @@ xmn_sink    vtrip    ibn      vss   vss   sg13_lv_nmos w=7.6u l=4u ng=2
 * ----------------------------------------------------------------------
 * The step is centred once on the firing charge that the dcshift bench
 * measures at tt, with the dynamic overdrive of the output inverter
-* included. Code 5 fires 0.19 fC higher at -40 C than at 125 C, so the
-* step puts the mean of the two ends at 1.3 fC rather than 27 C.
+* included. It puts code 5 near 1.24 fC at -40 and 125 C on the
+* schematic, since the drawn cells' wiring adds about 0.06 fC.
 
-* step 1, 10.4 mV at 10 uA
-xr_step1   tap1    vtrip   vss  rppd  w=1u l=3.99u b=0
-* step 2, 10.4 mV at 10 uA
-xr_step2   tap2    tap1    vss  rppd  w=1u l=3.99u b=0
-* step 3, 10.4 mV at 10 uA
-xr_step3   tap3    tap2    vss  rppd  w=1u l=3.99u b=0
-* step 4, 10.4 mV at 10 uA
-xr_step4   tap4    tap3    vss  rppd  w=1u l=3.99u b=0
-* step 5, 10.4 mV at 10 uA
-xr_step5   tap5    tap4    vss  rppd  w=1u l=3.99u b=0
-* step 6, 10.4 mV at 10 uA
-xr_step6   tap6    tap5    vss  rppd  w=1u l=3.99u b=0
-* step 7, 10.4 mV at 10 uA
-xr_step7   tap7    tap6    vss  rppd  w=1u l=3.99u b=0
-* step 8, 10.4 mV at 10 uA
-xr_step8   tap8    tap7    vss  rppd  w=1u l=3.99u b=0
-* step 9, 10.4 mV at 10 uA
-xr_step9   tap9    tap8    vss  rppd  w=1u l=3.99u b=0
-* step 10, 10.4 mV at 10 uA
-xr_step10  tap10   tap9    vss  rppd  w=1u l=3.99u b=0
-* step 11, 10.4 mV at 10 uA
-xr_step11  tap11   tap10   vss  rppd  w=1u l=3.99u b=0
-* step 12, 10.4 mV at 10 uA
-xr_step12  tap12   tap11   vss  rppd  w=1u l=3.99u b=0
-* step 13, 10.4 mV at 10 uA
-xr_step13  tap13   tap12   vss  rppd  w=1u l=3.99u b=0
-* step 14, 10.4 mV at 10 uA
-xr_step14  tap14   tap13   vss  rppd  w=1u l=3.99u b=0
-* step 15, 10.4 mV at 10 uA
-xr_step15  top     tap14   vss  rppd  w=1u l=3.99u b=0
+* step 1, 8.4 mV at 10 uA
+xr_step1   tap1    vtrip   vss  rppd  w=1u l=3.21u b=0
+* step 2, 8.4 mV at 10 uA
+xr_step2   tap2    tap1    vss  rppd  w=1u l=3.21u b=0
+* step 3, 8.4 mV at 10 uA
+xr_step3   tap3    tap2    vss  rppd  w=1u l=3.21u b=0
+* step 4, 8.4 mV at 10 uA
+xr_step4   tap4    tap3    vss  rppd  w=1u l=3.21u b=0
+* step 5, 8.4 mV at 10 uA
+xr_step5   tap5    tap4    vss  rppd  w=1u l=3.21u b=0
+* step 6, 8.4 mV at 10 uA
+xr_step6   tap6    tap5    vss  rppd  w=1u l=3.21u b=0
+* step 7, 8.4 mV at 10 uA
+xr_step7   tap7    tap6    vss  rppd  w=1u l=3.21u b=0
+* step 8, 8.4 mV at 10 uA
+xr_step8   tap8    tap7    vss  rppd  w=1u l=3.21u b=0
+* step 9, 8.4 mV at 10 uA
+xr_step9   tap9    tap8    vss  rppd  w=1u l=3.21u b=0
+* step 10, 8.4 mV at 10 uA
+xr_step10  tap10   tap9    vss  rppd  w=1u l=3.21u b=0
+* step 11, 8.4 mV at 10 uA
+xr_step11  tap11   tap10   vss  rppd  w=1u l=3.21u b=0
+* step 12, 8.4 mV at 10 uA
+xr_step12  tap12   tap11   vss  rppd  w=1u l=3.21u b=0
+* step 13, 8.4 mV at 10 uA
+xr_step13  tap13   tap12   vss  rppd  w=1u l=3.21u b=0
+* step 14, 8.4 mV at 10 uA
+xr_step14  tap14   tap13   vss  rppd  w=1u l=3.21u b=0
+* step 15, 8.4 mV at 10 uA
+xr_step15  top     tap14   vss  rppd  w=1u l=3.21u b=0
 
 * ----------------------------------------------------------------------
 * Selector tree, thr0 first

@@ -103,6 +103,68 @@ says extracted.
    125 C and A0 dropped to 22.8 at ss_hot. It was removed (attempt 3 on
    the jitter row, section 8).
 
+1.13 Charge gain at the hot corners
+   Gq was 4.64 mV/fC at tt, 4.41 at ss_cold, 4.23 at ss_hot, 4.60 at
+   ff_cold and 3.91 at ff_hot, and 4.48 and 4.32 at -40 and 125 C at tt
+   (recovery, schematic, before stage 2 was rebuilt). The input device
+   was thought to leave weak inversion at ff_hot and stop following the
+   core, but gm1 x Rf is 165 at tt, 174 at ss_hot and 191 at ff_hot, and
+   low only when cold, 138 at ss_cold (block_tia_op, schematic). What
+   falls hot is the transistors' share of the output resistance. At
+   ff_hot the input rests at 0.374 V and the output at 0.474 V, so the
+   cascode xn2 has 0.23 V across it and the NMOS side presents 4.9 kohm
+   against 3.0 kohm for RL || Rf. The transistors' resistance over
+   RL || Rf is 1.6 at ff_hot and 2.8 at ss_hot, against 4.7 at tt and 6.9
+   at ss_cold, and the closed-loop damping rises from 0.73 at tt to 0.93
+   at ff_hot (block_tia, schematic). From 1.25 to 1.76 mA of supply at
+   ff_hot, Gq stays between 3.42 and 3.63 mV/fC (block_tia with
+   ib_extra, schematic), so more current does not restore it.
+
+   Both changes that the plan allows were tried on copies of the cells
+   and simulated as schematics. Neither held Gq, and the TIA was not
+   changed. The table gives each attempt.
+
+   .. list-table:: Attempts on the charge gain over the corners
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Figure
+      * - 1
+        - a second constant-gm core in the bias cell, with one 6 um by
+          0.13 um finger of the input device as its diode and eight more
+          on 3.5 kohm, setting ib_tia through a one-finger copy
+        - Gq 4.66, 4.44, 4.00, 5.12 and 3.92 mV/fC at tt, ss_cold,
+          ss_hot, ff_cold and ff_hot, 4.81 and 4.19 at -40 and 125 C
+          (recovery, schematic); gm1 x Rf 139 to 184 (block_tia_op);
+          2.17 mW at tt (power, schematic)
+      * - 2
+        - input device 480 um in eighty 6 um fingers, two replica
+          fingers
+        - Gq 4.62, 4.54, 4.24, 4.63 and 3.08 mV/fC, 4.55 and 3.98 at
+          -40 and 125 C (recovery, schematic); in_v 0.329 V and A0 23.3
+          at ff_hot (block_tia, schematic)
+      * - 3
+        - bounds with ideal elements on copies: ib_tia trimmed per
+          corner so that gm1 x Rf is within 0.6 % of tt; then an ideal
+          gain-20 amplifier holding the input device's drain at 0.18 V;
+          then the PMOS cascode held 0.25 V below vdd as well
+        - Gq -17 % at ff_hot and -10 % at ss_hot with the trim alone;
+          -7.2 % to +1.0 % with the NMOS drain held; -4.6 % to +1.0 %
+          with both cascodes held (recovery, schematic)
+
+   The core of attempt 1 runs in moderate inversion at 0.13 um, and its
+   one-finger diode and sink give ib_tia a sigma near 12 %, worked by
+   hand from the kit's coefficients. Attempt 2 lowers the input device's
+   gate-source voltage, so the NMOS stack loses room where it already has
+   too little. The bounds of attempt 3 show that the charge gain at the
+   hot corners is set by the cascode stack's output resistance at 125 C,
+   so an input device that follows the core cannot hold Gq within 3 %.
+   Gain-boosted cascodes on both sides would, but a first trial of a
+   common-gate booster on xn2 settled in a second state with the output
+   at 1.18 V (block_tia, tt, schematic). The Gq budget stays open with
+   this analysis.
+
 2. Discriminator
 ----------------
 
@@ -305,6 +367,25 @@ says extracted.
    within 2 % of their values before the change at tt and start at every
    corner (block_bias). The plan's 360 um2 units were not used, since the
    split in 7.1 ranks stage 2 and the servo ahead of the core.
+
+3.6 Chain-gain spread at -40 C from the bias cell
+   The mismatch split at -40 C (7.1) put the largest share of the
+   threshold's sigma on the bias cell, 0.075 fC, with s2's response per
+   fC spreading by 4.5 % across samples. With mismatch in the bias cell
+   alone, the 1 fC pulse gave Gq a sigma of 2.4 % and A1 of 1.5 % at
+   -40 C (recovery, 20 samples, schematic), and block_bias gave ib_tia a
+   sigma of 4.6 % and ib_s1 of 2.0 %. The TIA sink copies a 16 um2 core
+   diode in weak inversion, where 3.9 mV um over 16 um2 is 4 % of
+   current. The core diode, the K = 8 device, the core PMOS pair, the
+   TIA sink and both stage sources are now four times wider at the same
+   length, and the iref mirrors to the ladder and the servo four to
+   eight times. The start-up detector had to widen with the core diode,
+   or the pull-up held the kick device on and the core ran at about twice
+   its current at ss_cold. block_bias now gives ib_tia 2.7 % and ib_s1
+   1.3 % of sigma at -40 C, and the bias cell's share of the threshold's
+   sigma fell from 0.075 to 0.053 fC (threshold, 20 samples, -40 C, bias
+   mismatch alone, schematic). The plan's 360 um2 units would take the
+   TIA sink past 1000 um2, and were not tried.
 
 4. Ladder
 ---------
