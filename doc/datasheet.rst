@@ -38,10 +38,15 @@ behind an RC of about 135 ns.
 Stage 1 is an NMOS pair with NMOS cascodes and rppd loads, which compares
 tia_out with vref_bl at a gain of at least 10. PMOS bleeds carry about half
 of each branch to keep the cascodes in saturation at 1.08 V. The tail
-follows the constant-gm core, and the gain is gm x R. Stage 2 is a pair split
-1:3 into a PMOS mirror, loaded on s2 by a self-biased inverter equal to the
-output inverter and to the replica inverter that makes vtrip. At balance s2
-therefore sits at vtrip, the output inverter's trip point.
+follows the constant-gm core, and the gain is gm x R. Stage 2 is an NMOS
+pair on a 0.28 mA constant-gm tail with rppd loads of 1.95 kohm to a common
+node, so its gain at s2 is gm x R2 / 2. A slow common-mode loop holds the
+midpoint of the two outputs at vtarget by trimming a PMOS in parallel with
+the rppd that feeds the loads, so the pair rests at balance at every code
+and s2 rests at vtarget. The loop reads vtarget behind an RC of about
+1.7 us, which keeps the servo's own signal on vtarget out of s2. s2 drives
+the output inverter, whose equal replica with input tied to output makes
+vtrip, the output inverter's trip point.
 
 The baseline servo, the technique that sets the design apart, holds the
 threshold. A five-transistor OTA with a weak-inversion pair integrates the difference
@@ -53,12 +58,14 @@ is the servo's own offset and the mismatch of the few devices after its
 sense point, referred to charge through the chain gain. The servo reads s2 through a 20 kohm rppd, which
 keeps the pair's gate capacitance off s2 during a pulse.
 
-The 4-bit ladder is an rppd string fed with copies of iref from vtrip, with
-a transmission-gate tree on thr0 to thr3 that selects vtarget. The bias
-block holds a constant-gm core on an rppd resistor, started from iref, which
-biases the TIA input device and the stage 1 tail, and cascoded iref
-mirrors for the servo and the ladder. Stage 2's tail copies the replica
-inverter's current instead, which holds its gain over process and supply.
+The 4-bit ladder is an rppd string from vtrip, fed by a source and an
+equal sink whose current is seven tenths a copy of iref and three tenths a
+copy of the constant-gm core, with a transmission-gate tree on thr0 to thr3
+that selects vtarget. The core's share makes Vp fall at -40 C with the chain
+gain, and carries no rppd sheet spread. The bias block holds the
+constant-gm core on an rppd resistor, started from iref, which biases the
+TIA input device and both stage tails, and cascoded iref mirrors for the
+servo and the ladder.
 
 The firing charge is Vp over the chain gain Gq x A1 x A2, plus a dynamic
 part that the output inverter needs to switch.

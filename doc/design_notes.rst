@@ -327,13 +327,28 @@ says extracted.
    near 1 MHz on 6 pF with a 0.6 uA amplifier, takes a smaller kick, and
    the error is 0.02 to 0.17 fC.
 
-2.21 Ladder step for the new stage
-   The firing charge at code 5 without mismatch on the new stage is
-   0.19 fC higher at -40 C than at 125 C at tt (dcshift, schematic), of
-   which 0.08 fC is the dynamic part. Centred at 27 C, -40 C would sit at
-   1.50 fC and leave 0.10 fC for three sigma of mismatch. The 10.4 mV
-   step instead puts the mean of the two temperature ends near 1.3 fC,
-   with 1.42 fC at -40 C, 1.22 fC at 125 C and 1.23 fC at 27 C.
+2.21 Firing charge over temperature on the new stage
+   With the ladder on a plain copy of iref, the firing charge at code 5
+   without mismatch was 0.19 to 0.25 fC higher at -40 C than at 125 C at
+   tt (dcshift, schematic), 0.11 fC of it in the dynamic part and the
+   rest in a chain gain that falls only when cold. Centred at 27 C, the
+   -40 C end would have left 0.10 fC for three sigma of mismatch. The
+   ladder now takes part of its current from the core (4.2).
+
+2.22 Tail current followed stage 1's common mode
+   With the slow loop of 2.20, the recovery error was still 0.17 fC at
+   ff_hot and 0.16 fC at ss_hot (recovery, schematic), and 0.199 fC at
+   ff_hot with the drawn cells extracted. After a 100 fC pulse stage 1's
+   output common mode recovers slowly, and the 1 um tail, at 0.12 V at
+   ss_hot and 0.53 V at ff_cold, passed that on as a change of I_T and so
+   of s2's common mode. A 2 um tail at twice the width holds the current,
+   and the error is 0.01 to 0.13 fC.
+
+2.23 Common-mode loop railed at ss_cold
+   With a 1.8 kohm feed the trim was nearly off at ss_cold, where the
+   swing is smallest, and the loop gain there was 24 dB (loop, schematic).
+   A 2.16 kohm feed leaves the trim in range at every corner, with 31 to
+   41 dB of loop gain.
 
 3. Bias
 -------
@@ -395,6 +410,21 @@ says extracted.
    0.96 uA more than the source gave, which the replica inverter had to
    absorb. The sink is now 5 % narrower, and the net current is at most
    123 nA in block_ladder.
+
+4.2 Ladder current from iref and the core
+   The chain gain at tt is flat from 27 to 125 C and 12 % low at -40 C,
+   while Vp followed rppd alone. Three tenths of the ladder's source and
+   sink current now come from the constant-gm core, whose copies run at
+   0.78 times their 27 C current at -40 C and 1.35 times at 125 C. The
+   ladder current is 9.4, 10.0 and 11.4 uA at -40, 27 and 125 C
+   (block_bias, tt, schematic), so Vp falls cold with the chain gain. The
+   core's share also carries no rppd sheet spread, since its current
+   goes as 1 / R. At code 5 without mismatch, -40 C now fires 0.04 fC
+   above 125 C at tt, against 0.25 fC with the plain copy, and the five
+   corners span 0.38 fC against 0.58 fC (dcshift, schematic). The step
+   is 8.4 mV at 10 uA, centred so that code 5 fires at 1.27, 1.16 and
+   1.23 fC at -40, 27 and 125 C on the schematic, below 1.3 fC by about
+   what the drawn cells' wiring adds (threshold, extracted, 8.1).
 
 5. Servo
 --------
@@ -670,6 +700,47 @@ says extracted.
    dynamic part runs from 0.19 to 0.36 fC. Closing the rows needs A2 set by
    a ratio, for example a stage 2 with resistive loads and a level shift to
    the trip point, which was not tried.
+
+   Three further attempts were made on the rows. Each is listed with its
+   figures, from the runs named.
+
+   .. list-table:: Further attempts on the threshold rows
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Figure
+      * - 4
+        - stage 2 rebuilt as a resistively loaded pair with a common-mode
+          loop to vtarget (2.16 to 2.20), ladder step 10.4 mV
+        - threshold at -40 C: mean 1.48 fC, sigma 0.096 fC, 1.19 to
+          1.77 fC; at 125 C: mean 1.30 fC, sigma 0.064 fC, 1.10 to
+          1.49 fC; threshold_corners 1.19 to 1.78 fC, worst at ss_cold
+          (``signoff run``, extracted). s2's response per fC still
+          spread by 4.4 % at -40 C
+      * - 5
+        - bias cell's core, TIA sink, stage sources and iref mirrors
+          enlarged (3.6)
+        - bias cell's share of the sigma at -40 C from 0.075 to about
+          0.053 fC (threshold, 20 samples, bias mismatch alone,
+          schematic); code 5 without mismatch 1.60 fC at -40 C and
+          1.35 fC at 125 C, 1.26 to 1.84 fC over the corners (dcshift,
+          schematic)
+      * - 6
+        - three tenths of the ladder current from the core (4.2), step
+          8.4 mV
+        - threshold at -40 C: mean 1.317 fC, sigma 0.080 fC, 1.078 to
+          1.556 fC; at 125 C: mean 1.305 fC, sigma 0.065 fC, 1.110 to
+          1.500 fC, both inside 1.0 to 1.6 fC; threshold_corners @@TCX
+          (``signoff run``, extracted)
+
+   The threshold row is met at both temperature ends with attempt 6.
+   threshold_corners stays open. Over the five corners the static part
+   alone takes 0.31 to 0.40 fC of the 0.38 fC window, and the dynamic
+   part spreads a further @@DYN fC, because the output inverter's gm at
+   its trip point moves threefold over process and supply. Stage 1's
+   output common mode at ff_cold (8.5) and the charge gain's loss at the
+   hot corners (1.13) are the other terms.
 
 8.2 jitter
    .. list-table:: Attempts on the jitter row (schematic, tt unless named)
@@ -954,6 +1025,51 @@ says extracted.
       Attempt 3 lowers the noise at every corner and holds the servo's
       other figures, but does not reach the budget, and the servo is
       drawn, so it was not applied.
+
+8.5 A2 over the corners
+   The plan holds A2 within 3 % of its tt value at every corner and over
+   temperature. Every attempt below is the stage of 2.16 with its common-
+   mode loop, run in block_disc (schematic, ideal constant-gm bias) at the
+   five corners and at -40 and 125 C at tt. The table gives A2 at tt and
+   its deviation at ss_cold, ss_hot, ff_cold and ff_hot, then at -40 and
+   125 C.
+
+   .. list-table:: Attempts on A2 over the corners (block_disc, schematic)
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Figure
+      * - 1
+        - 20 um by 0.18 um pair, 0.31 kohm between the sources,
+          R2 = 2.3 kohm
+        - 1.21; -1.1, -0.9, -17.7 and -1.9 %; -1.8 and -0.9 %. Code 5
+          fired at 2.24 fC at ff_cold (dcshift), where the pair was in
+          triode (2.18); not kept
+      * - 2
+        - 12 um by 0.13 um pair, 0.2 kohm between the sources
+        - 1.23; -5.3, -0.3, -9.7 and +2.4 %; -5.1 and +2.0 %. Recovery
+          0.237 fC at ss_hot (2.20); not kept
+      * - 3
+        - 20 um by 0.13 um pair, no source resistor, R2 = 1.95 kohm,
+          the slow loop of 2.20 and the 2 um tail of 2.22
+        - 1.46; -3.0, +3.0, -11.0 and +1.8 %; -4.7 and +1.7 %; kept
+      * - 4
+        - attempt 3 with a 40 um pair
+        - 1.64; -1.3, +4.1, -10.2 and +0.4 %; -2.6 and +1.1 %. Code 5
+          fired at 1.61 fC at ff_cold and recovery was 0.227 fC at
+          ff_hot; not kept
+
+   A2 falls cold because the pair runs in moderate inversion, where gm
+   follows the tail current only as about its 0.6th power, and the
+   constant-gm current is 0.78 times its 27 C value at -40 C. A wider
+   pair goes deeper into weak inversion and follows the core better, but
+   loads stage 1 and leaves less room at ff_cold. At ff_cold stage 1's
+   outputs rest near 1.1 V, so the pair's drain-source voltage is only
+   about 0.15 V and its output resistance sets the gain. Holding A2
+   there needs stage 1's output common mode held lower, which is a
+   change of the drawn stage 1. The budget stays open with these
+   attempts.
 
 9. Crossed corners
 ------------------

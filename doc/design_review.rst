@@ -7,8 +7,13 @@ shown with a failing case, worked by hand or with a small behavioural model.
 The plan was changed as stated, and no limit was eased. The table below
 gives each fault with the identifier that the benches and notes use. The
 faults DR-1 to DR-7 were found before design work, SR-1 and SR-2 in a
-second reading of the plan against the benches, and RV-1 to RV-12 in a
-review of the revised plan against the first cut's results. Where a fix
+second reading of the plan against the benches, RV-1 to RV-12 in a
+review of the revised plan against the first cut's results, and RV-13 to
+RV-20 in a review of the plan revised after the drawn core landed. The
+stage 2 built from that plan departs from it, so the stage as built was
+reviewed once more by a reviewer who saw only the requirements, the plan
+and a description of the change with its figures (RV-21 to RV-30), and
+again after the bias cell and the ladder changed (RV-31 onwards). Where a fix
 did not close the failing case, the table says so, and the row stays in
 the pending list with its best figure.
 
@@ -203,3 +208,219 @@ the pending list with its best figure.
      - Not closed: the chain gain moves by more than that over the
        corners.
      - threshold_corners row.
+   * - RV-13
+     - Gq x A1 x A2 was 66.8 mV/fC at tt and 47.5 at ff_cold, with A2 from
+       0.98 to 1.43, because stage 2 was loaded by a self-biased inverter;
+       the same inverters spread the chain gain by 4.6 % at -40 C.
+     - high
+     - Stage 2 is now an NMOS pair on the constant-gm tail with rppd
+       loads and a slow common-mode loop that holds the outputs at vtarget
+       (design notes 2.16 to 2.20). A2 is 1.32 to 1.49 over the corners
+       and 1.39 to 1.47 over temperature, still 9 % low at ff_cold and 5 %
+       low at ss_cold and -40 C, so the 3 % budget stays open (8.5). The
+       cold spread of the chain gain came from the bias cell, not from
+       stage 2 (3.6).
+     - block_disc prints a1, a2, s2_swing_v, s2_bw_mhz, s2_tau_ns and
+       s2_slew_v_per_ns (``make blocks``); threshold_corners and threshold
+       rows.
+   * - RV-14
+     - The slope at s2 fell from 246 to 192 mV/ns at ss_cold, because
+       stage 2's bandwidth followed its inverter load.
+     - high
+     - Stage 2's bandwidth is set by R2 and its load, 430 to 500 MHz over
+       the corners. The slope at s2 at the crossing is @@SLOPE. The worst
+       jitter moved to ff_cold, where stage 1's outputs leave the pair
+       little room (RV-21), and stays open with the jitter row.
+     - jitter row at every corner; block_disc prints s2_bw_mhz.
+   * - RV-15
+     - Gq fell to 3.44 mV/fC at ff_hot against 4.43 at tt; the jitter
+       bench named extracted fingers rather than devices.
+     - medium
+     - The Gq loss was traced to the cascode stack's output resistance at
+       125 C, not to gm1 leaving the core (design note 1.13). Neither a
+       second core on the input device's geometry nor a wider input device
+       held Gq, and the budget stays open with that analysis. The jitter
+       bench's breakdown is unchanged and stays open with the jitter row.
+     - ``make gain`` prints Gq, A1 and A2 at every corner and over
+       temperature; block_tia_op prints gm1 x Rf and the transistors'
+       share of the output resistance.
+   * - RV-16
+     - A ratio stage 2 without degeneration swings only 2 n UT A2 in weak
+       inversion, so code 15 could not fire.
+     - high
+     - The pair is resistively loaded and fully switched by a pulse, so
+       its swing is (I_T / 2) x R2, 0.20 to 0.44 V over the corners. The
+       degeneration of the plan was dropped for gain (design note 2.17).
+     - function_code15 at every corner; block_disc prints s2_swing_v.
+   * - RV-17
+     - With 0.12 mA for stage 2 the slew into s2 would be 0.3 V/ns and
+       R2 x C(s2) at least 0.83 ns.
+     - high
+     - Stage 2 keeps 0.28 mA at tt. Its slew is 0.42 to 1.08 V/ns and
+       R2 x C(s2) 0.32 to 0.38 ns, short of the plan's 0.6 V/ns and
+       0.25 ns at ff_cold and tt, which stay open as a budget.
+     - block_disc prints s2_slew_v_per_ns and s2_tau_ns at every corner.
+   * - RV-18
+     - With A2 flat, Gq x A1 was still 10 % low at ss_cold and ss_hot
+       while Vp rose 10 % with rppd, so code 5 fired at 1.51 fC or more.
+     - high
+     - Gq and A2 could not be held within 3 % (design notes 1.13 and 8.5).
+       Three tenths of the ladder current now come from the constant-gm
+       core, which cancels that share of rppd's spread and follows the
+       chain gain when cold (4.2). threshold_corners is @@TC.
+     - threshold_corners row; dcshift prints qstatic_fc and qdyn_fc.
+   * - RV-19
+     - Holding the dynamic part to 0.12 fC needed twice the inverter
+       current and 2.5 mW.
+     - medium
+     - The dynamic part's level is centred out by the ladder step. Its
+       spread over the corners is 0.16 to 0.37 fC (dcshift, schematic)
+       against 0.02 fC, which stays open as a budget. Power is @@POWER.
+     - power row; dcshift prints qdyn_fc.
+   * - RV-20
+     - An unchanged servo rises to about 9 % of the noise power at s2 as
+       the TIA's noise falls.
+     - medium
+     - Left open with the jitter row; the servo's share is 7 to 9 % on
+       the present cells (jitter bench, schematic).
+     - jitter bench prints servo_noise_pct.
+
+The table below gives the faults found in the review of stage 2 as
+built. Figures are from the schematic unless a row says extracted.
+
+.. list-table:: Faults found in stage 2 as built
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+   * - RV-21
+     - At ff_cold stage 1's outputs rest near 1.11 V and the pair has
+       0.13 V from drain to source, so its gain falls towards the
+       crossing and jitter is 31.4 ps there.
+     - high
+     - Not fixed. Holding stage 1's output common mode would cure it,
+       but stage 1 is drawn; the jitter row stays open with the cause.
+     - jitter row at ff_cold.
+   * - RV-22
+     - Code 5 fired at 1.69 fC at ss_cold; the dynamic part spread
+       0.24 fC and A2 moved -9 to +3 %.
+     - high
+     - The ladder's core share (design note 4.2) brings the corners to
+       1.16 to 1.54 fC on the schematic. threshold_corners stays open with
+       the analysis of section 8.1.
+     - threshold_corners row.
+   * - RV-23
+     - The mean at -40 C was 0.12 fC above 1.3 fC and the three sigma
+       near 0.16 fC, together 0.28 fC against 0.3 fC.
+     - high
+     - The bias cell's mirrors were enlarged (3.6) and the ladder's core
+       share brought -40 and 125 C within 0.04 fC of each other (4.2).
+       The threshold row is @@TH.
+     - threshold row; ``make mismatch-split`` at -40 and 125 C.
+   * - RV-24
+     - The output inverter's NMOS has 1.8 um2 against the 8 um2 of the
+       plan's mismatch budget, 0.12 fC at three sigma against 0.06 fC.
+     - medium
+     - Not fixed. A larger inverter slowed stage 2 and raised the mean
+       (design note 2.15); the budget stays open.
+     - threshold row; mismatch split names stage 2's share.
+   * - RV-25
+     - The tail node sits at 0.12 V at ss_hot and 0.53 V at ff_cold, so
+       the tail current follows stage 1's common mode.
+     - medium
+     - The tail is now 2 um long, which cut the recovery error at ff_hot
+       from 0.17 to 0.13 fC (design note 2.22). Its room at ss_hot is
+       unchanged.
+     - recovery row; block_disc prints tail2_v.
+   * - RV-26
+     - At ss_cold and code 0 the trim was fully off and the midpoint sat
+       21 to 45 mV above vtarget.
+     - medium
+     - The feed resistor is 2.16 kohm instead of 1.8 kohm, and the loop
+       gain at ss_cold rose from 24 to 34 dB.
+     - loop bench prints cm_loop_db and cm_pm_deg at every corner;
+       block_disc prints trim_gate_v.
+   * - RV-27
+     - The recovery error of 0.17 fC at ff_hot left no margin.
+     - medium
+     - The longer tail of RV-25. Recovery is 0.01 to 0.13 fC on the
+       schematic and @@REC extracted.
+     - recovery row.
+   * - RV-28
+     - Stage 2's swing, slew and R2 x C(s2) miss the plan's 0.25 V,
+       0.6 V/ns and 0.25 ns.
+     - low
+     - Code 15 still fires at every corner; the budgets stay open.
+     - function_code15; block_disc.
+   * - RV-29
+     - With the dynamic part centred into code 5, the steps are no longer
+       0.26 fC and code 15 fires near 3 fC rather than 3.9 fC.
+     - low
+     - The datasheet's code table gives the measured firing charge at
+       codes 5 and 15 and the step between them.
+     - dcshift prints qth_fc and qth15_fc.
+   * - RV-30
+     - The common-mode loop's start-up from a discharged 6 pF was not
+       shown.
+     - low
+     - The startup bench ramps the supply with every capacitor
+       discharged, and s2 settles to within 1.4 mV of vtarget in 13 to
+       32 us at every corner.
+     - startup, startup_target and startup_fires rows.
+
+The table below gives the faults found in the review of the bias cell's
+larger mirrors and the ladder's share of the core current.
+
+.. list-table:: Faults found in the bias and ladder revision
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+   * - RV-31
+     - The five corners span 1.16 to 1.54 fC at code 5, as wide as the
+       threshold_corners window, so no centring leaves margin; the static
+       part alone takes 0.31 to 0.40 fC of the 0.38 fC window.
+     - high
+     - Not fixed. The row stays open with this analysis; closing it needs
+       the dynamic part's spread near 0.05 fC (design note 8.1).
+     - threshold_corners row.
+   * - RV-32
+     - With the core's share, Vp is 16 % higher at 125 C than at 27 C, so
+       code 5 dips at 27 C by 0.075 to 0.09 fC below the two ends, which
+       the threshold row does not see.
+     - medium
+     - The dcshift bench runs at 27 C at tt and prints the firing charge
+       without mismatch there; @@DIP. The share was chosen by the two ends
+       of the threshold row.
+     - dcshift at tt; ``make gain`` at -40, 27 and 125 C.
+   * - RV-33
+     - A four times wider core can lower every core-derived current, and
+       with it A1 below 10 and stage 2's slew.
+     - medium
+     - The core's copies moved by -4 to +2 % over the corners
+       (block_bias, schematic). A1 is 10.27 to 12.20 in stage 1's own
+       sign-off, extracted, and stage 2's slew is printed by block_disc.
+     - signoff/disc_stage1.toml a1 row; block_bias; jitter and recovery
+       rows.
+   * - RV-34
+     - One code step is about 0.19 fC and code 15 fires near 3.1 fC, and
+       the chain gain of about 44 mV/fC makes every mV term of the
+       mismatch budget 25 % larger in fC.
+     - low
+     - The datasheet's code table gives the measured firing charges. The
+       threshold row holds with the measured spread (@@TH).
+     - dcshift prints qth_fc and qth15_fc; threshold row.
+   * - RV-35
+     - vtrip is 0.63 to 0.66 V at 1.32 V, above the plan's 0.50 to 0.60 V.
+     - low
+     - Unchanged from the previous landing and listed as open; code 15
+       puts the ladder top at 0.79 V at most, inside the 0.85 V limit.
+     - block_disc prints vtrip_v; function_code15.

@@ -109,8 +109,8 @@ IHP SG13G2 kit under `PDK_ROOT`, a Python with the klayout module
 | `make test` | runs what CI runs: the unit tests, `make layout`, and a whole `signoff run` of each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | builds the GDS of the drawn cells into build/gds/ from their Magic scripts |
 | `make layout-png` | writes the pictures of the drawn cells into doc/ |
-| `make gain` | prints Gq, A1, A2 and Gq x A1 x A2 at the typical corner at -40, 27 and 125 C |
-| `make blocks` | runs the block benches at the typical corner |
+| `make gain` | prints Gq, A1, A2 and Gq x A1 x A2 at every corner, then at the typical corner at -40, 27 and 125 C |
+| `make blocks` | runs the block benches at every corner, then at the typical corner at -40, 27 and 125 C |
 | `make crossed` | runs the block benches and the function bench at corners that cross the locked ones (benches/crossed.toml), a design aid |
 | `make mismatch-split` | the threshold run at -40 and 125 C (tt) with mismatch on one block at a time |
 | `make servo-removed` | the threshold run with and without the servo |
