@@ -15,6 +15,9 @@ namespace eval model {
     variable slot_start 10.0e-9
     variable slot_pitch 20.0e-9
     variable short_start 90.0e-9
+
+    # one pulse of 1 fC ahead of the slots, scaled by the firing search
+    variable near_start 0.5e-9
 }
 
 proc model::environment {name} {
@@ -90,41 +93,52 @@ proc model::write_drops {path times values rest vbase} {
     variable slot_start
     variable slot_pitch
     variable short_start
+    variable near_start
     set points [list 0 0]
     set slot 0
     foreach charge $charges {
-        set scale [expr {$charge / 15.0}]
         set offset [expr {$slot_start + $slot * $slot_pitch}]
-        set kept_time -1.0
-        foreach time $times value $values {
-            set relative [expr {$time - 10.0e-9}]
-            if {$relative < 0.0 || $relative > 18.0e-9} {
-                continue
-            }
-            set drop [expr {$scale * ($value - $rest)}]
-            # every 100 ps over the pulse and 1 ns on its tail, since ngspice
-            # restarts with a short step at each point of a PWL
-            set pitch [expr {$relative < 4.0e-9 ? 100.0e-12 : 1.0e-9}]
-            if {$relative - $kept_time >= $pitch - 1.0e-15} {
-                lappend points [format %.6e [expr {$offset + $relative}]] [format %.6e $drop]
-                set kept_time $relative
-            }
-        }
-        lappend points [format %.6e [expr {$offset + 18.05e-9}]] 0
+        lappend points {*}[pulse_points $times $values $rest [expr {$charge / 15.0}] $offset]
         incr slot
     }
     foreach {time value} [list 0 0 50e-12 -0.1 400e-12 -0.1 450e-12 0] {
         lappend points [format %.6e [expr {$short_start + $time}]] $value
     }
+    set near [list 0 0 {*}[pulse_points $times $values $rest [expr {1.0 / 15.0}] $near_start]]
+
     set handle [open $path w]
     puts $handle "* written by the model bench from the TIA run"
     puts $handle ".param vbase = $vbase"
-    puts $handle "vdrop  inp  shifted  dc 0 ac 0 pwl("
-    foreach {time value} $points {
-        puts $handle "+ $time $value"
+    foreach {name node list} [list vdrop wave $points vnear near $near] {
+        puts $handle "$name  $node  vss  dc 0 ac 0 pwl("
+        foreach {time value} $list {
+            puts $handle "+ $time $value"
+        }
+        puts $handle "+ )"
     }
-    puts $handle "+ )"
     close $handle
+}
+
+# PWL points of the TIA's 15 fC drop from rest, scaled and moved
+proc model::pulse_points {times values rest scale offset} {
+    set points {}
+    set kept_time -1.0
+    foreach time $times value $values {
+        set relative [expr {$time - 10.0e-9}]
+        if {$relative < 0.0 || $relative > 18.0e-9} {
+            continue
+        }
+        set drop [expr {$scale * ($value - $rest)}]
+        # every 100 ps over the pulse and 1 ns on its tail, since ngspice
+        # restarts with a short step at each point of a PWL
+        set pitch [expr {$relative < 4.0e-9 ? 100.0e-12 : 1.0e-9}]
+        if {$relative - $kept_time >= $pitch - 1.0e-15} {
+            lappend points [format %.6e [expr {$offset + $relative}]] [format %.6e $drop]
+            set kept_time $relative
+        }
+    }
+    lappend points [format %.6e [expr {$offset + 18.05e-9}]] 0
+    return $points
 }
 
 # out edges after each slot's start
@@ -162,6 +176,16 @@ proc model::disc_edges {times inputs outputs supply} {
         error "discriminator run: no whole output pulse from the short input"
     }
     return [list $rises $falls [expr {$fall - $rise}]]
+}
+
+# the block's firing charge, fC
+# The deck prints -1 where the search's upper end did not fire.
+proc model::block_firing {figures} {
+    set charge [dict get $figures qfire_block_fc]
+    if {$charge <= 0} {
+        error "discriminator run: no firing charge up to four times the static threshold"
+    }
+    return $charge
 }
 
 # servo integrator gain, slew and output from its steps
@@ -221,19 +245,21 @@ proc model::main {} {
 
     # TIA
     set log [spice $folder benches/model_tia.sp]
-    set tia [fit::figures $log {tia_rest_v vref_bl_v z0_ohm a0 tia_floor_v}]
+    # The pulses start from the channel's rest at vref_bl, and v_rest is
+    # the output with the servo's balance current alone.
+    set tia [fit::figures $log {tia_rest_v tia_channel_rest_v vref_bl_v z0_ohm a0 tia_floor_v}]
     lassign [fit::table [file join $folder tia_pulse.txt]] times values
     dict with tia {}
     set Rf [expr {$z0_ohm * (1.0 + $a0) / $a0}]
-    set tia_fit [fit::tia $times $values 10.0e-9 $tia_rest_v $a0 $Rf $tia_floor_v 15.0]
+    set tia_fit [fit::tia $times $values 10.0e-9 $tia_channel_rest_v $a0 $Rf $tia_floor_v 15.0]
     set lowest [tcl::mathfunc::min {*}[lmap time $times value $values {
-        expr {$time > 10.0e-9 && $time < 40.0e-9 ? $value : $tia_rest_v}}]]
-    set gq [expr {1.0e3 * ($tia_rest_v - $lowest) / 15.0}]
+        expr {$time > 10.0e-9 && $time < 40.0e-9 ? $value : $tia_channel_rest_v}}]]
+    set gq [expr {1.0e3 * ($tia_channel_rest_v - $lowest) / 15.0}]
     set model_gq [expr {-1.0e3 * [tcl::mathfunc::min {*}[fit::tia_response $tia_fit 1.0 5.0e-9]]}]
 
     # discriminator and ladder
-    write_drops [file join $folder tia_drop.inc] $times $values $tia_rest_v $vref_bl_v
-    set names {vth_in_v s1_swing_v a1 a2_ac vtrip_v}
+    write_drops [file join $folder tia_drop.inc] $times $values $tia_channel_rest_v $vref_bl_v
+    set names {vth_in_v s1_swing_v s2_swing_v a1 a2_ac vtrip_v qfire_block_fc}
     for {set code 0} {$code < 16} {incr code} {
         lappend names vp_code_$code
     }
@@ -254,8 +280,17 @@ proc model::main {} {
     if {[llength $fired] < 3} {
         error "discriminator run: only [llength $fired] of the pulses ($fired fC) fired"
     }
+    # A2 is the static gain from balance to the threshold, so that
+    # Vp / (A1 A2) is the threshold at the input.
     set threshold [dict get $disc vth_in_v]
-    set disc_fit [fit::disc $tia_fit $fired $rises $falls $threshold]
+    set A1 [dict get $disc a1]
+    set A2 [expr {[dict get $disc vp_code_5] / ($A1 * $threshold)}]
+    set swing1 [dict get $disc s1_swing_v]
+    set swing2 [dict get $disc s2_swing_v]
+    set limits [fit::stage_limits $A1 $A2 $swing1 $swing2]
+    set q_block [block_firing $disc]
+    set disc_fit [fit::disc $tia_fit $fired $rises $falls $threshold $limits $q_block]
+    set v_over [expr {([dict get $disc_fit fire_level] - $threshold) * $A1 * $A2}]
     set codes {}
     set levels {}
     for {set code 0} {$code < 16} {incr code} {
@@ -263,8 +298,6 @@ proc model::main {} {
         lappend levels [dict get $disc vp_code_$code]
     }
     lassign [fit::line $codes $levels] Vp_step Vp_zero
-    set A1 [dict get $disc a1]
-    set A2 [expr {[dict get $disc vp_code_5] / ($A1 * $threshold)}]
 
     # servo
     set log [spice $folder benches/model_servo.sp]
@@ -276,7 +309,8 @@ proc model::main {} {
     set parameters [dict create \
         A0 $a0 tau [dict get $tia_fit tau] Rf $Rf Cin [dict get $tia_fit Cin] \
         v_rest $tia_rest_v v_floor $tia_floor_v vref_bl $vref_bl_v \
-        A1 $A1 A2 $A2 tau_d [dict get $disc_fit tau_d] vtrip [dict get $disc vtrip_v] \
+        A1 $A1 A2 $A2 tau_d [dict get $disc_fit tau_d] swing1 $swing1 swing2 $swing2 \
+        vtrip [dict get $disc vtrip_v] v_over $v_over \
         t_rise [dict get $disc_fit t_rise] t_fall [dict get $disc_fit t_fall] \
         k_fall [dict get $disc_fit k_fall] t_min $t_min \
         k_int [dict get $servo_fit k_int] slew [dict get $servo_fit slew] \
@@ -307,6 +341,7 @@ proc model::main {} {
         gq_mv_per_fc $gq model_gq_mv_per_fc $model_gq a0 $a0 tau_ns [expr {1e9 * [dict get $tia_fit tau]}] \
         cin_pf [expr {1e12 * [dict get $tia_fit Cin]}] rf_kohm [expr {1e-3 * $Rf}] \
         a1 $A1 a2 $A2 a2_ac [dict get $disc a2_ac] tau_d_ps [expr {1e12 * [dict get $disc_fit tau_d]}] \
+        s1_swing_v $swing1 s2_swing_v $swing2 v_over_mv [expr {1e3 * $v_over}] \
         vtrip_v [dict get $disc vtrip_v] vp_mv [expr {1e3 * [dict get $disc vp_code_5]}] \
         vp_step_mv [expr {1e3 * $Vp_step}] vth_in_mv [expr {1e3 * $threshold}] \
         t_rise_ps [expr {1e12 * [dict get $disc_fit t_rise]}] t_fall_ps [expr {1e12 * [dict get $disc_fit t_fall]}] \
@@ -317,7 +352,7 @@ proc model::main {} {
         servo_gm_us [expr {1e6 * [dict get $servo_fit gm_out]}] \
         model_toa_ps $toa_model channel_toa_ps $toa_channel \
         model_tot_ns [dict get $pulse tot_ns] channel_tot_ns [dict get $channel channel_tot_ns] \
-        qfire_fc [dict get $fire qfire_fc] \
+        qfire_fc [dict get $fire qfire_fc] qfire_block_fc $q_block \
         delay_error_ps [expr {abs($toa_model - $toa_channel)}]]
     dict set figures disc_pulses_fired [llength $fired]
     foreach charge $fired rise $rises {

@@ -26,11 +26,15 @@ xdio_tia  ib_tia  ib_tia  vdd  vdd  sg13_lv_pmos w=7.5u l=0.5u ng=1
 * inp carries the TIA's 15 fC response scaled to 2.5, 6, 15 and 40 fC,
 * 20 ns apart from 10 ns on, then a 0.4 ns pulse at 90 ns for the
 * shortest output. The offset source plays the servo. The model bench
-* writes the waveform into tia_drop.inc from the TIA run.
-vbase     base     vss      {vbase}
-voffset   shifted  base     0
+* writes the waveform into tia_drop.inc from the TIA run, and the same
+* response at 1 fC from 0.5 ns on the node near, which the firing search
+* scales.
+vbase      base        vss      {vbase}
+voffset    shifted     base     0
 .include tia_drop.inc
-vinn      inn      base     0
+vnear_fc   near_scale  vss      0
+bdrop      inp         shifted  v = v(wave) + v(near)*v(near_scale)
+vinn       inn         base     0
 
 * ----------------------------------------------------------------------
 * Both stages and the ladder at code 5
@@ -69,25 +73,29 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(inp) v(out) v(s2) v(vtrip) v(vtarget) v(s1p) v(s1n) v(vdd)
+save v(inp) v(out) v(s2) v(vtrip) v(vtarget) v(s1p) v(s1n) v(vdd) v(near)
 op
 set supply = $&v(vdd)
 
 * The waveform source stays at zero for the dc and ac runs.
 * ----------------------------------------------------------------------
-* Threshold at the input
+* Threshold at the input and the stages' swings
 * ----------------------------------------------------------------------
-* The rest level is where s2 meets vtarget, and the threshold is the
-* further drop at the input that brings s2 to vtrip.
-dc voffset -0.06 0.06 0.25m
+* The rest level is where s2 meets vtarget, with stage 2's pair at
+* balance, and the threshold is the further drop at the input that brings
+* s2 to vtrip.
+* At the ends of the sweep both stages steer their whole tail current.
+dc voffset -0.1 0.1 0.25m
 let s2_above  = v(s2) - v(vtrip)
 let s2_target = v(s2) - v(vtarget)
 meas dc offset_target when s2_target=0
 meas dc offset_trip   when s2_above=0
 let vth_in   = offset_target - offset_trip
 let s1_swing = vecmax(abs(v(s1p) - v(s1n)))
+let s2_swing = vecmax(v(vtarget) - v(s2))
 echo "vth_in_v = $&vth_in"
 echo "s1_swing_v = $&s1_swing"
+echo "s2_swing_v = $&s2_swing"
 set rest_offset = $&offset_target
 set vth_in      = $&vth_in
 
@@ -99,7 +107,7 @@ alter vdrop acmag=1
 ac dec 10 100k 1meg
 let s1d    = v(s1p) - v(s1n)
 let a1_vec = mag(s1d)/mag(v(inp))
-let a2_vec = mag(v(s2) - v(vtrip))/mag(s1d)
+let a2_vec = mag(v(s2))/mag(s1d)
 let a1    = a1_vec[0]
 let a2_ac = a2_vec[0]
 echo "a1 = $&a1"
@@ -125,8 +133,43 @@ echo "vtrip_v = $&vtrip_code5"
 * ----------------------------------------------------------------------
 * The fit finds the crossings in disc_pulses.txt.
 tran 5p 100n 0 50p
+let near_peak = -vecmin(v(near))
+set near_peak = "$&near_peak"
 linearize v(inp) v(out)
 wrdata disc_pulses.txt v(inp) v(out)
+destroy all
+
+* ----------------------------------------------------------------------
+* Firing charge
+* ----------------------------------------------------------------------
+* The 1 fC pulse is scaled between the static threshold and four times
+* it, and fires when out crosses half the supply before the slots begin.
+let bound = $vth_in/$near_peak
+set fire_low  = "$&bound"
+let bound = 4*$vth_in/$near_peak
+set fire_high = "$&bound"
+set fire_top  = "$&bound"
+set count = 0
+while $count lt 12
+  let middle = ($fire_low + $fire_high)/2
+  set fire_mid = "$&middle"
+  alter vnear_fc dc = $fire_mid
+  tran 5p 9.5n 0 50p
+  let fired = vecmax(v(out)) gt v(vdd)[0]/2
+  if fired
+    set fire_high = $fire_mid
+  else
+    set fire_low = $fire_mid
+  end
+  destroy all
+  let next = $count + 1
+  set count = "$&next"
+end
+let qfire_block = ($fire_low + $fire_high)/2
+if $fire_high ge $fire_top
+  let qfire_block = -1
+end
+echo "qfire_block_fc = $&qfire_block"
 .endc
 
 .end

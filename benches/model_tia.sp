@@ -32,6 +32,11 @@ vs2      s2      vss  0.65
 vtarget  target  vss  0.65
 xsrv     s2  target  vc  in  ib_srv  vdd  vss  servo
 
+* In the channel the servo holds s2 at vtarget, where stage 2's pair is
+* balanced, so stage 1 rests at balance too and the TIA output at
+* vref_bl. This source adds the current that takes it there, found below.
+irest    vss  in  dc 0
+
 * 15 fC at 10 ns, 100 fC at 45 ns
 isensor  vss  in  dc 0 ac 0  pwl(0 0  10n 0  10.5n 30u  11n 0
 +                               45n 0  45.5n 200u  46n 0)
@@ -47,6 +52,17 @@ save v(tia_out) v(in) v(vref_bl)
 op
 echo "tia_rest_v = $&v(tia_out)"
 echo "vref_bl_v = $&v(vref_bl)"
+
+* the channel's rest
+* The ac and pulse runs below are made with the output at vref_bl.
+dc irest -10u 10u 10n
+let tia_above = v(tia_out) - v(vref_bl)
+meas dc rest_current when tia_above=0
+let rest_current_ua = rest_current * 1e6
+echo "rest_current_ua = $&rest_current_ua"
+alter irest dc = $&rest_current
+op
+echo "tia_channel_rest_v = $&v(tia_out)"
 
 * transimpedance and open-loop gain
 alter isensor acmag=1

@@ -4,15 +4,21 @@
 
 `timescale 1ps/1fs
 
-// out is asserted t_rise after s2 falls below vtrip and released after it
-// returns, t_fall plus k_fall for each e-fold of the deepest overdrive
-// over the threshold, and stays high for at least t_min. The overdrive
-// dependence of the rising delay comes from the two stage poles ahead of
-// the threshold.
+// The common-mode loop holds the midpoint of the pair's outputs at
+// vtarget, so s2 rests there with the pair balanced and moves from it by
+// A2 times stage 1's output, up to half the tail current into R2.
+// out is asserted t_rise after s2 falls v_over below vtrip, the overdrive
+// that the output inverter needs within a pulse, and released after s2
+// returns, t_fall plus k_fall for each e-fold of the drive's depth beyond
+// that level, and stays high for at least t_min. The overdrive dependence
+// of the rising delay comes from the two stage poles ahead of the
+// threshold.
 module disc_stage2 #(
   parameter real A2     = 1.2,
   parameter real tau_d  = 0.5e-9,
+  parameter real swing2 = 0.25,      // largest move of s2 from vtarget, V
   parameter real vtrip  = 0.55,      // output inverter's trip point, V
+  parameter real v_over = 0.0,       // overdrive below vtrip that fires, V
   parameter real t_rise = 0.4e-9,    // s
   parameter real t_fall = 0.4e-9,    // s
   parameter real k_fall = 0.0,       // s per e-fold of overdrive
@@ -23,49 +29,62 @@ module disc_stage2 #(
   input  logic tick,
   input  logic rest,
   input  real  v_s1,                 // stage 1 outp - outn
+  input  real  v_drive,              // stage 1's drive ahead of its limit
+  input  real  v_target,             // common-mode loop's target
   output real  v_s2,
   output real  v_trip,
   output logic out
 );
 
-  real  s2_linear = 0.0;
-  real  s2_rest   = 0.0;
-  real  s2_lowest = 0.0;
+  localparam real V_FIRE = vtrip - v_over;
+
+  real  s2_level      = 0.0;
+  real  swing;
+  real  demand;
+  real  s2_rest       = 0.0;
+  real  demand_lowest = 0.0;
   real  depth;
-  real  now       = 0.0;
-  real  rise_at   = -1.0;
-  real  fall_at   = -1.0;
-  logic below     = 1'b0;
+  real  now           = 0.0;
+  real  rise_at       = -1.0;
+  real  fall_at       = -1.0;
+  logic below         = 1'b0;
 
   always @(posedge tick) begin
     now = $realtime * 1.0e-12;
 
-    // linear stage
+    // pair about the common mode
+    swing = A2 * v_s1;
+    if (swing >  swing2) swing =  swing2;
+    if (swing < -swing2) swing = -swing2;
     if (rest)
-      s2_linear = vtrip + A2 * v_s1;
+      s2_level = v_target + swing;
     else
-      s2_linear = s2_linear + dt / tau_d * (vtrip + A2 * v_s1 - s2_linear);
+      s2_level = s2_level + dt / tau_d * (v_target + swing - s2_level);
+
+    // s2 that the drive asks for without the stages' limits
+    demand = v_target + A2 * v_drive;
 
     // threshold
     if (rest) begin
-      below   = 1'b0;
-      rise_at = -1.0;
-      fall_at = -1.0;
-      s2_rest = s2_linear;
-      out    <= 1'b0;
+      below         = 1'b0;
+      rise_at       = -1.0;
+      fall_at       = -1.0;
+      s2_rest       = s2_level;
+      demand_lowest = demand;
+      out          <= 1'b0;
     end else begin
-      if (!below && s2_linear < vtrip) begin
-        below     = 1'b1;
-        rise_at   = now + t_rise;
-        fall_at   = -1.0;
-        s2_lowest = s2_linear;
-      end else if (below && s2_linear >= vtrip) begin
-        below   = 1'b0;
-        depth   = (s2_rest > vtrip) ? (s2_rest - s2_lowest) / (s2_rest - vtrip) : 1.0;
-        fall_at = now + t_fall + k_fall * $ln((depth > 1.0) ? depth : 1.0);
+      if (demand < demand_lowest)
+        demand_lowest = demand;
+      if (!below && s2_level < V_FIRE) begin
+        below   = 1'b1;
+        rise_at = now + t_rise;
+        fall_at = -1.0;
+      end else if (below && s2_level >= V_FIRE) begin
+        below         = 1'b0;
+        depth         = (s2_rest > V_FIRE) ? (s2_rest - demand_lowest) / (s2_rest - V_FIRE) : 1.0;
+        fall_at       = now + t_fall + k_fall * $ln((depth > 1.0) ? depth : 1.0);
+        demand_lowest = demand;
       end
-      if (below && s2_linear < s2_lowest)
-        s2_lowest = s2_linear;
 
       if (rise_at >= 0.0 && now >= rise_at) begin
         out     <= 1'b1;
@@ -81,7 +100,7 @@ module disc_stage2 #(
   end
 
   // s2 itself cannot leave the rails
-  assign v_s2   = (s2_linear < 0.0) ? 0.0 : (s2_linear > vdd) ? vdd : s2_linear;
+  assign v_s2   = (s2_level < 0.0) ? 0.0 : (s2_level > vdd) ? vdd : s2_level;
   assign v_trip = vtrip;
 
 endmodule

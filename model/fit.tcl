@@ -266,17 +266,26 @@ proc fit::tia_response {parameters charge duration} {
 # both discriminator stages on a drop at the input
 # Returns the times at which the drop through the two stage poles first
 # rises past the threshold and then falls back below it ({} for none),
-# and the peak of the filtered drop between them.
-proc fit::disc_crossings {drops tau_d threshold} {
+# and the peak of the filtered drop up to the return. limits holds the
+# largest drive of each stage referred to the input, {} for none.
+proc fit::disc_crossings {drops tau_d threshold {limits {}}} {
     variable dt
+    if {$limits eq ""} {
+        set limit1 Inf
+        set limit2 Inf
+    } else {
+        lassign $limits limit1 limit2
+    }
     set first 0.0
     set second 0.0
     set rise {}
     set peak 0.0
     set step 0
     foreach drop $drops {
-        set next_first [expr {$first + $dt / $tau_d * ($drop - $first)}]
-        set second [expr {$second + $dt / $tau_d * ($first - $second)}]
+        set drive [expr {max(-$limit1, min($limit1, $drop))}]
+        set next_first [expr {$first + $dt / $tau_d * ($drive - $first)}]
+        set drive [expr {max(-$limit2, min($limit2, $first))}]
+        set second [expr {$second + $dt / $tau_d * ($drive - $second)}]
         set first $next_first
         if {$rise eq "" && $second > $threshold} {
             set rise [expr {$step * $dt}]
@@ -287,6 +296,19 @@ proc fit::disc_crossings {drops tau_d threshold} {
         incr step
     }
     return [list $rise {} $peak]
+}
+
+# largest drive of each stage referred to the input
+# swing1 is stage 1's largest output, swing2 the largest move of s2 from
+# the common mode; both must be positive.
+proc fit::stage_limits {A1 A2 swing1 swing2} {
+    foreach name {A1 A2 swing1 swing2} {
+        set value [set $name]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "stage limits: $name must be a positive number, not '$value'"
+        }
+    }
+    return [list [expr {$swing1 / $A1}] [expr {$swing2 / ($A1 * $A2)}]]
 }
 
 # ----------------------------------------------------------------------
@@ -337,18 +359,25 @@ proc fit::tia {times values start rest A0 Rf floor charge} {
 # discriminator pole and output delays from the block's delays
 # rises and falls are the block's out edges from the start of each pulse,
 # for the TIA waveform scaled to each charge; drops of the model TIA to
-# the same charges go through the model's stage poles.
-proc fit::disc {tia_parameters charges rises falls threshold} {
-    set unit [tia_response $tia_parameters 1.0 25.0e-9]
+# the same charges go through the model's stage poles and limits. With
+# q_fire, the block's firing charge in fC, the output fires where the
+# model's stages carry q_fire to their peak, and fire_level, that level
+# at the input, replaces the threshold.
+proc fit::disc {tia_parameters charges rises falls threshold {limits {}} {q_fire {}}} {
+    if {$q_fire ne "" && (![string is double -strict $q_fire] || $q_fire <= 0)} {
+        error "discriminator fit: the firing charge must be a positive number, not '$q_fire'"
+    }
+    set unit [lmap value [tia_response $tia_parameters 1.0 25.0e-9] {expr {-$value}}]
     set responses {}
     foreach charge $charges {
-        lappend responses [lmap value $unit {expr {-$charge * $value}}]
+        lappend responses [lmap value $unit {expr {$charge * $value}}]
     }
-    set cost [list apply {{responses rises threshold log_tau} {
+    set cost [list apply {{unit responses rises threshold limits q_fire log_tau} {
         set tau_d [expr {exp($log_tau)}]
+        set level [fit::fire_level $unit $tau_d $threshold $limits $q_fire]
         set residuals {}
         foreach drops $responses measured $rises {
-            set rise [lindex [fit::disc_crossings $drops $tau_d $threshold] 0]
+            set rise [lindex [fit::disc_crossings $drops $tau_d $level $limits] 0]
             if {$rise eq ""} {
                 return 1.0
             }
@@ -356,25 +385,41 @@ proc fit::disc {tia_parameters charges rises falls threshold} {
         }
         set mean [fit::mean $residuals]
         return [tcl::mathop::+ {*}[lmap r $residuals {expr {($r - $mean) ** 2}}]]
-    }} $responses $rises $threshold]
+    }} $unit $responses $rises $threshold $limits $q_fire]
     set tau_d [expr {exp([golden $cost [expr {log(20.0e-12)}] [expr {log(3.0e-9)}] 30])}]
+    set level [fire_level $unit $tau_d $threshold $limits $q_fire]
+    if {$limits ne "" && $level >= [lindex $limits 1]} {
+        error "discriminator fit: the firing level lies beyond stage 2's swing"
+    }
 
     # The release delay grows with the depth of the overdrive, as the
     # stages take longer to leave saturation, so it is fitted as a line in
-    # the logarithm of the peak over the threshold.
+    # the logarithm of the drop's peak over the firing level. The drop is
+    # taken ahead of the stages, whose limits would flatten the depth.
     set rise_residuals {}
     set fall_residuals {}
     set depths {}
     foreach drops $responses rise $rises fall $falls {
-        lassign [disc_crossings $drops $tau_d $threshold] model_rise model_fall peak
+        lassign [disc_crossings $drops $tau_d $level $limits] model_rise model_fall
         if {$model_rise eq "" || $model_fall eq ""} {
             error "discriminator fit: the model does not fire and return at every charge"
         }
         lappend rise_residuals [expr {$rise - $model_rise}]
         lappend fall_residuals [expr {$fall - $model_fall}]
-        lappend depths [expr {log($peak / $threshold)}]
+        lappend depths [expr {log([tcl::mathfunc::max {*}$drops] / $level)}]
     }
     lassign [line $depths $fall_residuals] k_fall t_fall
     return [dict create tau_d $tau_d t_rise [mean $rise_residuals] t_fall $t_fall k_fall $k_fall \
-                rise_residuals $rise_residuals fall_residuals $fall_residuals]
+                fire_level $level rise_residuals $rise_residuals fall_residuals $fall_residuals]
+}
+
+# input level at which the output fires
+# The threshold itself, or with q_fire the peak of the unit drop through
+# the stages times q_fire, since the stages are linear below their limits.
+proc fit::fire_level {unit tau_d threshold limits q_fire} {
+    if {$q_fire eq ""} {
+        return $threshold
+    }
+    set peak [lindex [disc_crossings $unit $tau_d Inf $limits] 2]
+    return [expr {$q_fire * $peak}]
 }

@@ -17,7 +17,10 @@ module pewtick #(
   parameter real A1       = 10.0,
   parameter real A2       = 1.2,
   parameter real tau_d    = 0.5e-9,
+  parameter real swing1   = 0.5,
+  parameter real swing2   = 0.25,
   parameter real vtrip    = 0.55,
+  parameter real v_over   = 0.0,
   parameter real t_rise   = 0.4e-9,
   parameter real t_fall   = 0.4e-9,
   parameter real k_fall   = 0.0,
@@ -43,15 +46,16 @@ module pewtick #(
   output real        v_s2
 );
 
-  real i_servo, i_rest, v_s1, v_trip, v_target;
+  real i_servo, i_rest, v_s1, v_drive, v_trip, v_target;
   real s2_rest, tia_rest;
 
   // equilibrium
-  // The servo holds s2 at vtarget plus its own offset, which fixes the
-  // TIA output and so the servo current that the TIA needs there.
+  // The servo holds s2 at vtarget plus its own offset. Stage 2's
+  // common mode already sits at vtarget, so only that offset unbalances
+  // the stages, and it fixes the TIA output and the servo current there.
   always @* begin
     s2_rest  = v_target + v_offset;
-    tia_rest = vref_bl + (s2_rest - vtrip) / (A1 * A2);
+    tia_rest = vref_bl + (s2_rest - v_target) / (A1 * A2);
     i_rest   = (v_rest - tia_rest) / (Rf * A0 / (1.0 + A0));
   end
 
@@ -59,12 +63,15 @@ module pewtick #(
         .v_floor(v_floor), .dt(dt))
     tia (.tick(tick), .rest(rest), .i_in(i_sensor + i_servo), .v_out(v_tia));
 
-  disc_stage1 #(.A1(A1), .tau_d(tau_d), .dt(dt))
-    stage1 (.tick(tick), .rest(rest), .v_inp(v_tia), .v_inn(vref_bl), .v_diff(v_s1));
+  disc_stage1 #(.A1(A1), .tau_d(tau_d), .swing1(swing1), .dt(dt))
+    stage1 (.tick(tick), .rest(rest), .v_inp(v_tia), .v_inn(vref_bl), .v_diff(v_s1),
+            .v_drive(v_drive));
 
-  disc_stage2 #(.A2(A2), .tau_d(tau_d), .vtrip(vtrip), .t_rise(t_rise),
-                .t_fall(t_fall), .k_fall(k_fall), .t_min(t_min), .vdd(vdd), .dt(dt))
-    stage2 (.tick(tick), .rest(rest), .v_s1(v_s1), .v_s2(v_s2), .v_trip(v_trip), .out(out));
+  disc_stage2 #(.A2(A2), .tau_d(tau_d), .swing2(swing2), .vtrip(vtrip), .v_over(v_over),
+                .t_rise(t_rise), .t_fall(t_fall), .k_fall(k_fall), .t_min(t_min), .vdd(vdd),
+                .dt(dt))
+    stage2 (.tick(tick), .rest(rest), .v_s1(v_s1), .v_drive(v_drive), .v_target(v_target),
+            .v_s2(v_s2), .v_trip(v_trip), .out(out));
 
   servo #(.k_int(k_int), .slew(slew), .gm_out(gm_out), .v_offset(v_offset),
           .i_max(i_max), .dt(dt))

@@ -21,7 +21,10 @@ module pewtick_tb;
   parameter real A1       = 10.0;
   parameter real A2       = 1.2;
   parameter real tau_d    = 0.5e-9;
+  parameter real swing1   = 0.5;
+  parameter real swing2   = 0.25;
   parameter real vtrip    = 0.55;
+  parameter real v_over   = 0.0;
   parameter real t_rise   = 0.4e-9;
   parameter real t_fall   = 0.4e-9;
   parameter real k_fall   = 0.0;
@@ -48,8 +51,9 @@ module pewtick_tb;
   always #(STEP_PS / 2.0) tick = ~tick;
 
   pewtick #(.A0(A0), .tau(tau), .Rf(Rf), .Cin(Cin), .v_rest(v_rest), .v_floor(v_floor),
-            .vref_bl(vref_bl), .A1(A1), .A2(A2), .tau_d(tau_d), .vtrip(vtrip),
-            .t_rise(t_rise), .t_fall(t_fall), .k_fall(k_fall), .t_min(t_min), .k_int(k_int),
+            .vref_bl(vref_bl), .A1(A1), .A2(A2), .tau_d(tau_d), .swing1(swing1),
+            .swing2(swing2), .vtrip(vtrip), .v_over(v_over), .t_rise(t_rise), .t_fall(t_fall),
+            .k_fall(k_fall), .t_min(t_min), .k_int(k_int),
             .slew(slew), .gm_out(gm_out), .v_offset(v_offset), .i_max(i_max),
             .Vp_zero(Vp_zero), .Vp_step(Vp_step), .vdd(vdd), .dt(STEP_PS * 1.0e-12))
     dut (.tick(tick), .rest(rest), .i_sensor(i_sensor), .code(code), .out(out),

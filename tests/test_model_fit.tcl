@@ -129,13 +129,55 @@ test disc_release_depth {a release delay that grows with the overdrive's depth} 
     set falls {}
     foreach charge {2.5 6 15 40} {
         set drops [lmap value $unit {expr {-$charge * $value}}]
-        lassign [fit::disc_crossings $drops 0.6e-9 0.004] rise fall peak
+        lassign [fit::disc_crossings $drops 0.6e-9 0.004] rise fall
+        set depth [expr {[tcl::mathfunc::max {*}$drops] / 0.004}]
         lappend rises [expr {$rise + 0.4e-9}]
-        lappend falls [expr {$fall + 0.3e-9 + 80.0e-12 * log($peak / 0.004)}]
+        lappend falls [expr {$fall + 0.3e-9 + 80.0e-12 * log($depth)}]
     }
     set result [fit::disc $known {2.5 6 15 40} $rises $falls 0.004]
     list [near [dict get $result k_fall] 80.0e-12 0.03] [near [dict get $result t_fall] 0.3e-9 0.03]
 } -result {1 1}
+
+test disc_firing_known {firing level and delays from model crossings with limits} -body {
+    set limits {0.03 0.01}
+    set unit [lmap value [fit::tia_response $known 1.0 25.0e-9] {expr {-$value}}]
+    set level [fit::fire_level $unit 0.6e-9 0.004 $limits 1.3]
+    set rises {}
+    set falls {}
+    foreach charge {2.5 6 15 40} {
+        set drops [lmap value $unit {expr {$charge * $value}}]
+        lassign [fit::disc_crossings $drops 0.6e-9 $level $limits] rise fall
+        lappend rises [expr {$rise + 0.4e-9}]
+        lappend falls [expr {$fall + 0.3e-9}]
+    }
+    set result [fit::disc $known {2.5 6 15 40} $rises $falls 0.004 $limits 1.3]
+    list [expr {$level > 0.004}] [near [dict get $result fire_level] $level 0.03] \
+        [near [dict get $result tau_d] 0.6e-9 0.03] [near [dict get $result t_rise] 0.4e-9 0.03]
+} -result {1 1 1 1}
+
+test disc_firing_bad {a firing charge that is not a positive number fails} -body {
+    lassign [model_edges $known] rises falls
+    list [catch {fit::disc $known {2.5 6 15 40} $rises $falls 0.004 {} -1.0}] \
+        [catch {fit::disc $known {2.5 6 15 40} $rises $falls 0.004 {} 1.3x} message] $message
+} -match glob -result {1 1 *not '1.3x'*}
+
+test disc_limits_both_ways {each stage's drive is limited either way} -body {
+    set high [lrepeat 20000 0.5]
+    set low [lmap value $high {expr {-$value}}]
+    set up [lindex [fit::disc_crossings $high 0.2e-9 1.0 {0.05 0.02}] 2]
+    set down [lindex [fit::disc_crossings $low 0.2e-9 1.0 {0.05 0.02}] 2]
+    set free [lindex [fit::disc_crossings $high 0.2e-9 1.0] 2]
+    list [near $up 0.02 1e-6] [expr {$down == 0.0}] [near $free 0.5 1e-6]
+} -result {1 1 1}
+
+test stage_limits_known {stage drives referred to the input} -body {
+    lmap value [fit::stage_limits 10.0 1.25 0.6 0.25] expected {0.06 0.02} {near $value $expected 1e-9}
+} -result {1 1}
+
+test stage_limits_bad {a missing or garbled swing fails} -body {
+    list [catch {fit::stage_limits 10.0 1.25 {} 0.25} first] $first \
+        [catch {fit::stage_limits 10.0 1.25 0.6 -0.2} second] $second
+} -match glob -result {1 {*swing1 must be a positive number*} 1 {*swing2 must be a positive number*}}
 
 test disc_swapped {rises and falls swapped do not give the same delays} -body {
     lassign [model_edges $known] rises falls
@@ -178,6 +220,14 @@ test disc_edges_skip {a slot that does not fire gives no edges, the others do} -
     lassign [model::disc_edges $times $inputs $outputs 1.2] rises falls width
     list [lindex $rises 0] [format %.3g [lindex $rises 2]] [format %.3g [lindex $falls 3]] [format %.3g $width]
 } -result {{} 1.98e-09 7.98e-09 2e-09}
+
+test block_firing_known {the block's firing charge is read} -body {
+    model::block_firing [dict create qfire_block_fc 1.182 a1 11.5]
+} -result 1.182
+
+test block_firing_none {a search whose upper end did not fire fails} -body {
+    model::block_firing [dict create qfire_block_fc -1]
+} -returnCodes error -match glob -result {*no firing charge*}
 
 test servo_known {integrator gain, slew and output gain from straight ramps} -body {
     set times {}
