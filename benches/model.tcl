@@ -88,28 +88,35 @@ proc model::spice {folder deck {includes {}}} {
 # ----------------------------------------------------------------------
 
 # TIA waveform scaled to each charge, as the discriminator's input
-proc model::write_drops {path times values rest vbase} {
+# references is vref_bl over the same run. Stage 1's input pair kicks it
+# by about 3 % of the TIA's drop, so inn carries that move too.
+proc model::write_drops {path times values rest references vbase} {
     variable charges
     variable slot_start
     variable slot_pitch
     variable short_start
     variable near_start
     set points [list 0 0]
+    set kicks [list 0 0]
     set slot 0
     foreach charge $charges {
         set offset [expr {$slot_start + $slot * $slot_pitch}]
-        lappend points {*}[pulse_points $times $values $rest [expr {$charge / 15.0}] $offset]
+        set scale [expr {$charge / 15.0}]
+        lappend points {*}[pulse_points $times $values $rest $scale $offset]
+        lappend kicks {*}[pulse_points $times $references $vbase $scale $offset]
         incr slot
     }
     foreach {time value} [list 0 0 50e-12 -0.1 400e-12 -0.1 450e-12 0] {
         lappend points [format %.6e [expr {$short_start + $time}]] $value
     }
     set near [list 0 0 {*}[pulse_points $times $values $rest [expr {1.0 / 15.0}] $near_start]]
+    set near_kick [list 0 0 {*}[pulse_points $times $references $vbase [expr {1.0 / 15.0}] $near_start]]
 
     set handle [open $path w]
     puts $handle "* written by the model bench from the TIA run"
     puts $handle ".param vbase = $vbase"
-    foreach {name node list} [list vdrop wave $points vnear near $near] {
+    foreach {name node list} [list vdrop wave $points vnear near $near \
+                                  vkick wave_ref $kicks vnear_kick near_ref $near_kick] {
         puts $handle "$name  $node  vss  dc 0 ac 0 pwl("
         foreach {time value} $list {
             puts $handle "+ $time $value"
@@ -119,7 +126,7 @@ proc model::write_drops {path times values rest vbase} {
     close $handle
 }
 
-# PWL points of the TIA's 15 fC drop from rest, scaled and moved
+# PWL points of a 15 fC waveform's move from rest, scaled and shifted
 proc model::pulse_points {times values rest scale offset} {
     set points {}
     set kept_time -1.0
@@ -248,7 +255,7 @@ proc model::main {} {
     # The pulses start from the channel's rest at vref_bl, and v_rest is
     # the output with the servo's balance current alone.
     set tia [fit::figures $log {tia_rest_v tia_channel_rest_v vref_bl_v z0_ohm a0 tia_floor_v}]
-    lassign [fit::table [file join $folder tia_pulse.txt]] times values
+    lassign [fit::table [file join $folder tia_pulse.txt]] times values references
     dict with tia {}
     set Rf [expr {$z0_ohm * (1.0 + $a0) / $a0}]
     set tia_fit [fit::tia $times $values 10.0e-9 $tia_channel_rest_v $a0 $Rf $tia_floor_v 15.0]
@@ -258,7 +265,7 @@ proc model::main {} {
     set model_gq [expr {-1.0e3 * [tcl::mathfunc::min {*}[fit::tia_response $tia_fit 1.0 5.0e-9]]}]
 
     # discriminator and ladder
-    write_drops [file join $folder tia_drop.inc] $times $values $tia_channel_rest_v $vref_bl_v
+    write_drops [file join $folder tia_drop.inc] $times $values $tia_channel_rest_v $references $vref_bl_v
     set names {vth_in_v s1_swing_v s2_swing_v a1 a2_ac vtrip_v qfire_block_fc}
     for {set code 0} {$code < 16} {incr code} {
         lappend names vp_code_$code

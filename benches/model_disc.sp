@@ -25,16 +25,16 @@ xdio_tia  ib_tia  ib_tia  vdd  vdd  sg13_lv_pmos w=7.5u l=0.5u ng=1
 * ----------------------------------------------------------------------
 * inp carries the TIA's 15 fC response scaled to 2.5, 6, 15 and 40 fC,
 * 20 ns apart from 10 ns on, then a 0.4 ns pulse at 90 ns for the
-* shortest output. The offset source plays the servo. The model bench
-* writes the waveform into tia_drop.inc from the TIA run, and the same
-* response at 1 fC from 0.5 ns on the node near, which the firing search
-* scales.
+* shortest output, and inn carries vref_bl's kick from the same run. The
+* offset source plays the servo. The model bench writes the waveforms
+* into tia_drop.inc from the TIA run, and the same responses at 1 fC from
+* 0.5 ns on, which the firing search scales.
 vbase      base        vss      {vbase}
 voffset    shifted     base     0
 .include tia_drop.inc
 vnear_fc   near_scale  vss      0
 bdrop      inp         shifted  v = v(wave) + v(near)*v(near_scale)
-vinn       inn         base     0
+bkick      inn         base     v = v(wave_ref) + v(near_ref)*v(near_scale)
 
 * ----------------------------------------------------------------------
 * Both stages and the ladder at code 5

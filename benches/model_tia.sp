@@ -75,12 +75,13 @@ echo "a0 = $&gain_100k"
 alter isensor acmag=0
 
 * pulse response
-* The 15 fC waveform goes to the fit, which takes Gq and the poles from it.
+* The 15 fC waveform goes to the fit, which takes Gq and the poles from it,
+* and with vref_bl to the discriminator run.
 tran 5p 70n 0 50p
 meas tran tia_floor min v(tia_out) from=45n to=70n
 echo "tia_floor_v = $&tia_floor"
-linearize v(tia_out)
-wrdata tia_pulse.txt v(tia_out)
+linearize v(tia_out) v(vref_bl)
+wrdata tia_pulse.txt v(tia_out) v(vref_bl)
 .endc
 
 .end
