@@ -221,6 +221,30 @@ test disc_edges_skip {a slot that does not fire gives no edges, the others do} -
     list [lindex $rises 0] [format %.3g [lindex $rises 2]] [format %.3g [lindex $falls 3]] [format %.3g $width]
 } -result {{} 1.98e-09 7.98e-09 2e-09}
 
+test drops_written {slots, the 1 fC pulse and vref_bl's kick are written as sources} -body {
+    set times {}
+    set values {}
+    set references {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set drop [expr {$time > 10.0e-9 && $time < 12.0e-9 ? -0.06 : 0.0}]
+        lappend times $time
+        lappend values [expr {0.55 + $drop}]
+        lappend references [expr {0.54 + 0.03 * $drop}]
+    }
+    set path [makeFile {} model_drops.inc]
+    model::write_drops $path $times $values 0.55 $references 0.54
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set sources [regexp -all -inline -line {^v\w+} $text]
+    set near [lindex [regexp -inline {vnear  near  vss  dc 0 ac 0 pwl\(([^)]*)\)} $text] 1]
+    set lowest [tcl::mathfunc::min {*}[lmap {time value} [string map {+ ""} $near] {set value}]]
+    list $sources [near $lowest -0.004 1e-6] [regexp {\.param vbase = 0\.54} $text]
+} -cleanup {
+    removeFile model_drops.inc
+} -result {{vdrop vnear vkick vnear_kick} 1 1}
+
 test block_firing_known {the block's firing charge is read} -body {
     model::block_firing [dict create qfire_block_fc 1.182 a1 11.5]
 } -result 1.182
