@@ -30,4 +30,7 @@ idiode    vss  in   {idc}
 * next stage on out
 cload  out  vss  50f
 
-.options method=gear reltol=1e-4
+* The extracted servo leaves a few nets that only capacitors touch, and
+* one mismatch sample at 125 C then found no operating point. A 1 Tohm
+* shunt on every node lets it converge and leaks at most about 1 pA.
+.options method=gear reltol=1e-4 rshunt=1e12
