@@ -1298,6 +1298,19 @@ listed in the pending list:
    over 2.5 to 40 fC spread from -147 to +113 ps, against -13 to +12 ps at
    the fitted 0.71 ns (trial outside the bench).
 
+   With the rebuilt stage 2, the model's stages changed as follows.
+   Stage 1 drives its pole with A1 times its input, limited at swing1.
+   Stage 2's common-mode loop holds the midpoint of its outputs at
+   vtarget, so s2 rests at vtarget with the pair balanced and moves from
+   it by A2 times stage 1's output, limited at swing2, half the tail
+   current into R2. out is asserted t_rise after s2 falls v_over below
+   vtrip. swing1 and swing2 come from a dc sweep of 0.1 V either way in
+   model_disc.sp, and v_over from a 1 fC copy of the TIA's response
+   bisected in 12 steps there, so that the model fires where the
+   discriminator run does. The ac and pulse runs of model_tia.sp hold
+   the TIA's output at vref_bl with a found current, as the channel's
+   servo does.
+
 11.2 Failures while fitting
    Each was found on the model bench and mended as follows.
 
@@ -1335,19 +1348,43 @@ listed in the pending list:
      charge of 1.81 fC at tt, with the model still 4.1 ps from the
      transistors (signoff sim on a patched copy).
 
-11.3 The model's firing-charge row
+11.3 The model's firing-charge rows
    model_firing holds the model's firing charge at code 5 inside the
-   threshold_corners window. It misses at ss_hot (1.68 fC) and ff_hot
-   (1.51 fC). threshold_corners misses on the transistors too (1.38 to
-   1.91 fC extracted, worst at ss_hot) for the causes of 8.1, so the row
-   stands in the pending list with that row and its attempts.
+   threshold_corners window at every corner. With the present cells it
+   misses at ff_cold alone, 1.58 fC, where the transistors fire at
+   1.59 fC (model and dcshift, extracted), so the row stands in the
+   pending list with threshold_corners and its attempts. The model
+   follows the discriminator run's own firing charge within 2 %.
 
-   The feedback-resistor fault is planted against this row. A run of the
-   faults check alone (``signoff run --only faults`` on a configuration
-   holding the model bench, this row and the fault) found the row failing
-   without the fault at ss_hot and ff_hot, and signoff cannot count a
-   fault caught by a row that fails without it. The fault therefore stands
-   in the pending list too, with the tt figures of 11.2, until
-   threshold_corners and this row are met. Under the patch the model bench
-   also stopped at ff_hot, where the servo could no longer hold the
-   model's baseline and the model fired with no pulse.
+   signoff cannot count a fault against a row that fails without it, so
+   model_firing_tt, the same window at tt alone, carries the
+   feedback-resistor fault. At tt the patch moved the model's firing
+   charge from 1.23 to 1.90 fC on the schematic and from 1.29 to 1.99 fC
+   extracted, with the model 11.6 and 13.6 ps from the transistors
+   (model bench on a patched copy, before the bias cell and the ladder
+   were last changed). A run of ``signoff run --only faults`` did not
+   finish: that mode simulates the unpatched copy's whole specification
+   one run at a time and passed its 60-minute limit in the threshold
+   samples. The whole ``signoff run`` of CI reuses its own specification
+   runs and judges the fault there.
+
+11.4 Failures while fitting the rebuilt stage 2
+   model_delay missed at ss_cold by 39.8 ps on the first run with the
+   rebuilt stage 2 (schematic). The TIA run rested at the servo's
+   balance, 33.6 mV above vref_bl at ss_cold, while the new stage holds
+   the channel's TIA at vref_bl, and the linear stages crossed early at
+   2.5 and 40 fC. The TIA run now adds the current that brings its output
+   to vref_bl, and each stage's drive is limited at its swing from a dc
+   sweep of 0.1 V either way (swing1, swing2). With the limits the
+   release depth saturated above 5 fC and the fit gave t_fall -714 ps at
+   tt, so the depth is now the drop's peak ahead of the stages over the
+   firing level. The model fired at 1.04 fC at tt against the
+   discriminator run's 1.18 fC, because the stage poles fired on any
+   crossing of vtrip. The deck now bisects its own firing charge on a
+   1 fC copy of the TIA's response, and the fit sets the firing level
+   v_over from it, 9 to 22 mV below vtrip. Last, the channel's vref_bl
+   falls by up to 2.7 mV during a 15 fC pulse through stage 1's input
+   pair while the discriminator run held inn fixed, which left that run
+   18 ps ahead at ff_cold, so inn now carries vref_bl's kick from the TIA
+   run. With the present cells model_delay is 2.3 to 7.6 ps over the
+   corners (model, extracted).
