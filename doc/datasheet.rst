@@ -402,22 +402,22 @@ figures of those runs, each of which ends SIGNOFF PASS.
    * - tia
      - open-loop gain A0 with its real loads (a0)
      - at least 20
-     - 28.8 to 33.0
+     - 28.8 to 32.1
    * - disc_stage1
      - low-frequency differential gain A1 (a1)
      - at least 10
-     - 10.04 to 12.47, six corners
+     - 10.27 to 12.20, six corners
    * - servo
      - source current at 0.75 V with s2 above vtarget (source)
      - at least 2 uA
-     - 4.0 to 18.6 uA
+     - 3.9 to 18.6 uA
 
 These rows have no schematic figure, because a drawn cell's sign-off
 simulates its extracted layout.
 
-Over the five corners a 1 fC pulse gives Gq x A1 x A2 of 42.7 to
-56.4 mV/fC (recovery bench, schematic), lowest at ff_cold, where A2 is
-0.95, and highest at tt.
+Over the five corners a 1 fC pulse gives Gq x A1 x A2 of 32.7 to
+48.5 mV/fC (recovery bench, schematic), lowest at ff_cold, where the
+pulse's A2 is 0.84 against 1.10 at tt, and highest at ff_hot.
 
 6. Threshold over temperature and mismatch
 ------------------------------------------

@@ -731,13 +731,14 @@ says extracted.
           8.4 mV
         - threshold at -40 C: mean 1.317 fC, sigma 0.080 fC, 1.078 to
           1.556 fC; at 125 C: mean 1.305 fC, sigma 0.065 fC, 1.110 to
-          1.500 fC, both inside 1.0 to 1.6 fC; threshold_corners @@TCX
+          1.500 fC, both inside 1.0 to 1.6 fC; threshold_corners 1.22 to 1.59 fC,
+          worst at ff_cold
           (``signoff run``, extracted)
 
    The threshold row is met at both temperature ends with attempt 6.
    threshold_corners stays open. Over the five corners the static part
    alone takes 0.31 to 0.40 fC of the 0.38 fC window, and the dynamic
-   part spreads a further @@DYN fC, because the output inverter's gm at
+   part spreads a further 0.17 to 0.38 fC (dcshift, extracted), because the output inverter's gm at
    its trip point moves threefold over process and supply. Stage 1's
    output common mode at ff_cold (8.5) and the charge gain's loss at the
    hot corners (1.13) are the other terms.

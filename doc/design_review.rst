@@ -228,8 +228,10 @@ the pending list with its best figure.
        stage 2's bandwidth followed its inverter load.
      - high
      - Stage 2's bandwidth is set by R2 and its load, 430 to 500 MHz over
-       the corners. The slope at s2 at the crossing is @@SLOPE. The worst
-       jitter moved to ff_cold, where stage 1's outputs leave the pair
+       the corners. The slope at s2 at the crossing is 192 to 255 mV/ns
+       over four corners (jitter, extracted), as before at ss_cold, where
+       the jitter fell from 36.4 to 26.9 ps with the noise. The worst
+       jitter moved to ff_cold, with 131 mV/ns, where stage 1's outputs leave the pair
        little room (RV-21), and stays open with the jitter row.
      - jitter row at every corner; block_disc prints s2_bw_mhz.
    * - RV-15
@@ -267,7 +269,8 @@ the pending list with its best figure.
      - Gq and A2 could not be held within 3 % (design notes 1.13 and 8.5).
        Three tenths of the ladder current now come from the constant-gm
        core, which cancels that share of rppd's spread and follows the
-       chain gain when cold (4.2). threshold_corners is @@TC.
+       chain gain when cold (4.2). threshold_corners is 1.22 to 1.59 fC,
+       out at ff_cold alone (``signoff run``, extracted), and stays open.
      - threshold_corners row; dcshift prints qstatic_fc and qdyn_fc.
    * - RV-19
      - Holding the dynamic part to 0.12 fC needed twice the inverter
@@ -275,7 +278,8 @@ the pending list with its best figure.
      - medium
      - The dynamic part's level is centred out by the ladder step. Its
        spread over the corners is 0.16 to 0.37 fC (dcshift, schematic)
-       against 0.02 fC, which stays open as a budget. Power is @@POWER.
+       against 0.02 fC, which stays open as a budget. Power is 1.93 mW at
+       tt (power, extracted).
      - power row; dcshift prints qdyn_fc.
    * - RV-20
      - An unchanged servo rises to about 9 % of the noise power at s2 as
@@ -319,7 +323,9 @@ built. Figures are from the schematic unless a row says extracted.
      - high
      - The bias cell's mirrors were enlarged (3.6) and the ladder's core
        share brought -40 and 125 C within 0.04 fC of each other (4.2).
-       The threshold row is @@TH.
+       The threshold row is met: mean and three sigma span 1.08 to
+       1.56 fC at -40 C and 1.11 to 1.50 fC at 125 C (``signoff run``,
+       extracted).
      - threshold row; ``make mismatch-split`` at -40 and 125 C.
    * - RV-24
      - The output inverter's NMOS has 1.8 um2 against the 8 um2 of the
@@ -348,7 +354,7 @@ built. Figures are from the schematic unless a row says extracted.
      - The recovery error of 0.17 fC at ff_hot left no margin.
      - medium
      - The longer tail of RV-25. Recovery is 0.01 to 0.13 fC on the
-       schematic and @@REC extracted.
+       schematic and 0.014 to 0.145 fC extracted.
      - recovery row.
    * - RV-28
      - Stage 2's swing, slew and R2 x C(s2) miss the plan's 0.25 V,
@@ -398,7 +404,9 @@ larger mirrors and the ladder's share of the core current.
        the threshold row does not see.
      - medium
      - The dcshift bench runs at 27 C at tt and prints the firing charge
-       without mismatch there; @@DIP. The share was chosen by the two ends
+       without mismatch there, 1.22 fC (extracted), against means of 1.32
+       and 1.31 fC at -40 and 125 C, inside the plan's 0.1 fC of 1.3 fC.
+       The share was chosen by the two ends
        of the threshold row.
      - dcshift at tt; ``make gain`` at -40, 27 and 125 C.
    * - RV-33
@@ -416,7 +424,7 @@ larger mirrors and the ladder's share of the core current.
        mismatch budget 25 % larger in fC.
      - low
      - The datasheet's code table gives the measured firing charges. The
-       threshold row holds with the measured spread (@@TH).
+       threshold row holds with the measured spread.
      - dcshift prints qth_fc and qth15_fc; threshold row.
    * - RV-35
      - vtrip is 0.63 to 0.66 V at 1.32 V, above the plan's 0.50 to 0.60 V.

@@ -66,13 +66,14 @@ reasons in `signoff/pending`, which CI prints. The attempts on the open rows
 are in the design notes, section 8. The drawn cells' own sign-offs
 (`signoff/tia.toml`, `signoff/disc_stage1.toml`, `signoff/servo.toml`) each
 end SIGNOFF PASS, with zero DRC errors, an LVS match and one row on the
-cell alone: the TIA's A0 of 28.8 to 33.0 (at least 20), stage 1's A1 of 10.04 to 12.47 (at least 10,
+cell alone: the TIA's A0 of 28.8 to 32.1 (at least 20), stage 1's A1 of 10.27 to 12.20 (at least 10,
 also at the crossing of fast process, 125 C and 1.08 V), and the servo's
-source current of 4.0 to 18.6 uA (at least 2 uA), all extracted.
+source current of 3.9 to 18.6 uA (at least 2 uA), all extracted.
 
-Over the five corners the 1 fC pulse gives Gq x A1 x A2 of 42.7 to
-56.4 mV/fC (recovery bench, schematic), lowest at ff_cold, where A2 is
-0.95. `make gain` prints Gq, A1, A2 and their product over temperature.
+Over the five corners the 1 fC pulse gives Gq x A1 x A2 of 32.7 to
+48.5 mV/fC (recovery bench, schematic), lowest at ff_cold, where the
+pulse's A2 is 0.84 against 1.10 at tt. `make gain` prints Gq, A1, A2 and
+their product at every corner and over temperature.
 
 ### Threshold spread and the servo
 
