@@ -35,9 +35,12 @@ with estimated wire loads between the cells. The extracted column comes
 from a whole `signoff run signoff/pewtick.toml`, the run that CI makes, in
 which the TIA, stage 1 and the servo are simulated from their extracted
 layouts (capacitance only) and the other cells from their schematics.
-signoff's own report labels every figure of this configuration
-`schematic`; its netlists show the extracted cells. Both runs are of the
-present cells and benches.
+Both are runs of the present cells. The whole run was made before the
+benches gained the 1 Tohm node shunt of benches/channel.inc and before the
+model's refit for the rebuilt stage 2, so the model rows' extracted
+figures come from `signoff sim signoff/pewtick.toml model` on the present
+model; CI prints its own run. signoff's own report labels every figure of
+this configuration `schematic`; its netlists show the extracted cells.
 
 | Figure | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
@@ -45,21 +48,23 @@ present cells and benches.
 | missed or extra events, code 5, every corner | 0 | 0 at every corner | 0 at every corner | function |
 | missed or extra events, code 15 | 0 | 0 at every corner | 0 at every corner | function at code 15 |
 | missed or extra events, ff, 125 C, 1.08 V | 0 | 0 | 0 | function at ff_hot, 1.08 V |
-| leading-edge jitter at 15 fC | 30 ps | 22.6 to 35.7 ps, worst at ss_cold, not met | 23.7 to 36.4 ps, worst at ss_cold, not met | jitter |
-| firing charge at code 5, mean and 3 sigma of 30 samples | 1.0 to 1.6 fC | 1.16 to 1.72 at -40 C, 1.35 to 1.64 at 125 C, not met | 1.19 to 1.76 at -40 C, 1.41 to 1.74 at 125 C, not met | threshold, tt |
-| firing charge at code 5 without mismatch | 1.11 to 1.49 fC | 1.30 to 1.80 fC, worst at ss_hot, not met | 1.38 to 1.91 fC, worst at ss_hot, not met | dcshift |
-| threshold shift with 1 uA of DC input | 0.2 fC | 0.008 to 0.018 fC, worst at ss_hot | 0.009 to 0.019 fC, worst at ss_hot | dcshift |
-| baseline error 25 ns after 100 fC | 0.2 fC | 0.006 to 0.067 fC, worst at ff_hot | 0.016 to 0.063 fC, worst at ff_hot | recovery |
-| TIA loop phase margin | 50 deg | 70.3 to 77.2 deg, worst at ff_cold | 69.6 to 77.3 deg, worst at ff_cold | loop |
-| TIA replica loop phase margin | 50 deg | 69.0 to 75.4 deg, worst at ff_hot | 67.2 to 70.3 deg, worst at ff_hot | loop |
-| servo loop phase margin | 60 deg | 63.3 to 81.4 deg, worst at ss_cold | 63.6 to 80.0 deg, worst at ss_cold | loop |
-| start-up to 1 mV of the settled TIA output | 50 us | 11.4 to 27.1 us, worst at ss_cold | 11.4 to 27.4 us, worst at ss_cold | startup |
-| s2 against vtarget after start-up | 10 mV | 0.30 to 1.22 mV, worst at ss_cold | 0.29 to 1.23 mV, worst at ss_cold | startup |
+| leading-edge jitter at 15 fC | 30 ps | 25.4 to 32.2 ps, worst at ff_cold, not met | 26.9 to 34.2 ps, worst at ff_cold, not met | jitter |
+| firing charge at code 5, mean and 3 sigma of 30 samples | 1.0 to 1.6 fC | 1.02 to 1.56 at -40 C, 1.07 to 1.40 at 125 C | 1.08 to 1.56 at -40 C, 1.11 to 1.50 at 125 C | threshold, tt |
+| firing charge at code 5 without mismatch | 1.11 to 1.49 fC | 1.16 to 1.54 fC, worst at ff_cold, not met | 1.22 to 1.59 fC, worst at ff_cold, not met | dcshift |
+| threshold shift with 1 uA of DC input | 0.2 fC | 0.010 to 0.018 fC, worst at ss_hot | 0.010 to 0.019 fC, worst at ss_hot | dcshift |
+| baseline error 25 ns after 100 fC | 0.2 fC | 0.006 to 0.132 fC, worst at ff_hot | 0.014 to 0.145 fC, worst at ff_hot | recovery |
+| TIA loop phase margin | 50 deg | 71.1 to 77.7 deg, worst at ss_cold | 70.2 to 77.9 deg, worst at ss_cold | loop |
+| TIA replica loop phase margin | 50 deg | 69.1 to 75.8 deg, worst at ff_hot | 67.3 to 70.7 deg, worst at ff_hot | loop |
+| servo loop phase margin | 60 deg | 77.4 to 80.7 deg, worst at ff_hot | 75.5 to 79.2 deg, worst at ff_hot | loop |
+| stage 2 common-mode loop phase margin | 60 deg | 88.6 to 90.3 deg, worst at ff_cold | 88.6 to 90.2 deg, worst at ff_cold | loop |
+| start-up to 1 mV of the settled TIA output | 50 us | 13.2 to 31.7 us, worst at ss_cold | 13.1 to 31.7 us, worst at ss_cold | startup |
+| s2 against vtarget after start-up | 10 mV | 0.08 to 1.38 mV, worst at ss_cold | 0.08 to 1.38 mV, worst at ss_cold | startup |
 | events wrong on a 2.5 fC pulse after start-up | 0 | 0 at every corner | 0 at every corner | startup |
-| core current after start-up | 2.5 to 10 uA | 3.54 to 7.28 uA | 3.54 to 7.28 uA | startup |
-| power at 1.2 V and 27 C | 2.4 mW | 2.096 mW | 2.096 mW | power, tt |
-| leading-edge delay at 15 fC, model against transistors | 30 ps | 0.3 to 25.3 ps, worst at ss_cold | 0.4 to 23.2 ps, worst at ss_cold | model |
-| model's firing charge at code 5 | 1.11 to 1.49 fC | 1.12 to 1.55 fC, worst at ss_hot, not met | 1.20 to 1.68 fC, worst at ss_hot, not met | model |
+| core current after start-up | 2.5 to 10 uA | 3.43 to 6.99 uA | 3.43 to 6.99 uA | startup |
+| power at 1.2 V and 27 C | 2.4 mW | 1.929 mW | 1.929 mW | power, tt |
+| leading-edge delay at 15 fC, model against transistors | 30 ps | 3.2 to 5.9 ps, worst at ss_hot | 2.3 to 7.6 ps, worst at tt | model |
+| model's firing charge at code 5 | 1.11 to 1.49 fC | 1.15 to 1.54 fC, worst at ff_cold, not met | 1.21 to 1.58 fC, worst at ff_cold, not met | model |
+| model's firing charge at code 5, tt | 1.11 to 1.49 fC | 1.15 fC | 1.21 fC | model, tt |
 
 The rows not yet met, and the parts not yet built, are listed with their
 reasons in `signoff/pending`, which CI prints. The attempts on the open rows
