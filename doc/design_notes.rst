@@ -618,10 +618,63 @@ says extracted.
    (5.11), and the bias block, whose share now comes mostly from the iref
    mirrors that feed the ladder (8 to 16 um2) rather than the core. The
    mean over the present cells' variants is 1.48 to 1.49 fC at 125 C.
-   The split is at 125 C only. At -40 C the threshold run shows s2's
-   response per fC spreading with a sigma of 2.3 mV/fC (4.6 %) across
-   samples, against 0.6 mV/fC at 125 C, so the cold spread comes from the
-   chain gain rather than from offsets. A split at -40 C is the next step.
+   At -40 C the threshold run then showed s2's response per fC spreading
+   with a sigma of 2.3 mV/fC (4.6 %) across samples, against 0.6 mV/fC at
+   125 C, so the cold spread came from the chain gain rather than from
+   offsets. ``make mismatch-split`` now runs every variant at -40 C and at
+   125 C and prints one table for each temperature, with the mean and
+   sigma of s2's response per fC beside the firing charge. It was run at
+   -40 C with 20 samples on the rebuilt stage 2 of 2.16, before the bias
+   cell was enlarged (3.6) and the ladder took its core share (4.2), on
+   the schematic. The table gives its figures, in fC and mV/fC.
+
+   .. list-table:: Threshold sigma by block at tt and -40 C (20 samples)
+      :header-rows: 1
+
+      * - Variant
+        - Mean
+        - Sigma
+        - Response sigma
+      * - tia
+        - 1.436
+        - 0.014
+        - 0.8 %
+      * - disc_stage1
+        - 1.444
+        - 0.040
+        - 2.2 %
+      * - disc_stage2
+        - 1.438
+        - 0.049
+        - 1.9 %
+      * - servo
+        - 1.440
+        - 0.033
+        - 0.0 %
+      * - ladder
+        - 1.435
+        - 0.009
+        - 0.1 %
+      * - bias
+        - 1.454
+        - 0.075
+        - 4.5 %
+      * - MOS alone
+        - 1.487
+        - 0.096
+        - 6.0 %
+      * - rppd and cap_cmim alone
+        - 1.472
+        - 0.010
+        - 0.7 %
+
+   The bias cell leads at -40 C through the chain gain, and 3.6 records
+   what was resized for it. Stage 2's share is mostly its dynamic part
+   (0.047 fC of sigma), the output inverter against its replica, and
+   stage 1's the gain of its pair. The split was not run again at both
+   temperatures on the present cells, because a full run of both takes
+   about an hour of the machine; the bias cell's share after 3.6 comes
+   from the bias variant alone.
 
 7.2 The copy with the servo removed
    ``make servo-removed`` runs the threshold bench with 30 samples at -40
