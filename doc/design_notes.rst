@@ -397,10 +397,13 @@ says extracted.
    eight times. The start-up detector had to widen with the core diode,
    or the pull-up held the kick device on and the core ran at about twice
    its current at ss_cold. block_bias now gives ib_tia 2.7 % and ib_s1
-   1.3 % of sigma at -40 C, and the bias cell's share of the threshold's
-   sigma fell from 0.075 to 0.053 fC (threshold, 20 samples, -40 C, bias
-   mismatch alone, schematic). The plan's 360 um2 units would take the
-   TIA sink past 1000 um2, and were not tried.
+   1.3 % of sigma at -40 C (20 samples, schematic, before the ladder's
+   core share of 4.2). With that share as well, the bias cell's part of
+   the threshold's sigma at -40 C is 0.035 fC against 0.075 fC, and s2's
+   response per fC spreads by 2.8 % against 4.5 % (``make mismatch-split``
+   with the bias variant alone, 20 samples, schematic). The plan's
+   360 um2 units would take the TIA sink past 1000 um2, and were not
+   tried.
 
 4. Ladder
 ---------
@@ -673,8 +676,8 @@ says extracted.
    (0.047 fC of sigma), the output inverter against its replica, and
    stage 1's the gain of its pair. The split was not run again at both
    temperatures on the present cells, because a full run of both takes
-   about an hour of the machine; the bias cell's share after 3.6 comes
-   from the bias variant alone.
+   about an hour of the machine. The bias variant alone was run again at
+   -40 C on the present cells and gives 0.035 fC (3.6).
 
 7.2 The copy with the servo removed
    ``make servo-removed`` runs the threshold bench with 30 samples at -40
