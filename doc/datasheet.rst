@@ -514,40 +514,39 @@ servo cuts its sigma by a factor of 35 to 46. ``make servo-removed`` exits
    Firing charge at code 5 over 30 samples at -40 and 125 C, with and
    without the servo (``make servo-removed``, tt, extracted).
 
-``make mismatch-split`` runs the threshold bench at tt and 125 C with 20
-samples and mismatch on one block at a time. The table gives the sigma of
-the firing charge for each variant on the present cells.
+``make mismatch-split`` runs the threshold bench at tt at -40 and 125 C
+with 20 samples and mismatch on one block at a time. The table gives the
+sigma of the firing charge for each variant at -40 C, from a run on the
+rebuilt stage 2 before the bias cell was enlarged and the ladder took its
+share of the core current (design notes 3.6, 4.2 and 7.1).
 
-.. list-table:: Threshold sigma by block (make mismatch-split, tt, 125 C, schematic, 20 samples)
+.. list-table:: Threshold sigma by block (make mismatch-split, tt, -40 C, schematic, 20 samples)
    :header-rows: 1
 
    * - Mismatch on
      - Sigma (fC)
    * - tia
-     - 0.0087
+     - 0.014
    * - disc_stage1
-     - 0.0065
+     - 0.040
    * - disc_stage2
-     - 0.0387
+     - 0.049
    * - servo
-     - 0.0250
+     - 0.033
    * - ladder
-     - 0.0084
+     - 0.009
    * - bias
-     - 0.0249
+     - 0.075
    * - MOS alone
-     - 0.0570
+     - 0.096
    * - rppd and cap_cmim alone
-     - 0.0049
+     - 0.010
 
-The blocks after the servo's sense point lead, because the offsets ahead
-of it are cancelled. Stage 2's share comes mostly from the output
-inverter against its replica, and the bias block's from the iref mirrors
-that feed the ladder. At -40 C the threshold run shows s2's response per fC
-spreading with a sigma of 2.3 mV/fC (4.6 %) against 0.6 mV/fC at 125 C
-(threshold bench, tt, schematic), so
-the cold spread comes from the chain gain rather than from offsets. No
-split has been run at -40 C.
+The bias cell led, through the chain gain: its mirrors from the
+constant-gm core to the TIA spread s2's response per fC by 4.5 %. On the
+present cells the bias variant alone gives 0.035 fC and 2.8 %. Stage 2's
+share is mostly its dynamic part, from the output inverter against its
+replica.
 
 7. Jitter against charge
 ------------------------
