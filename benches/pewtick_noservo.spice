@@ -17,19 +17,22 @@ xbias   iref ib_tia ib_s1 ib_s2 ib_fixed ibn_lad ibp_lad vdd vss    bias
 * ----------------------------------------------------------------------
 * A small copy of the bias cell's 10 uA servo current flows from a PMOS
 * mirror through the step resistor and the TIA's own 100 kohm reference
-* filter into vref_bl, so stage 1 compares tia_out with a fixed level set
-* against the baseline. It is sized so that code 5's 1.3 fC fires at tt
-* and 27 C without mismatch.
+* filter into the replica output, so stage 1 compares tia_out with a fixed
+* level set against the baseline. Without the servo, s2 rests at vtarget
+* plus the chain gain times stage 1's input difference, so the level is
+* held near tia_out's rest, which lies 7 mV above the replica's. Code 5
+* then fires at 1.19 fC at tt and 27 C without mismatch, with the TIA and
+* stage 1 extracted.
 * servo bias termination, as in the servo
-xmn_fixed_bias  ib_fixed    ib_fixed    vss  vss  sg13_lv_nmos w=5u   l=1u  ng=2
-* 1/80 of the bias, 125 nA
-xmn_fixed_copy  pmirror     ib_fixed    vss  vss  sg13_lv_nmos w=0.5u l=8u
+xmn_fixed_bias  ib_fixed    ib_fixed    vss  vss  sg13_lv_nmos w=5u    l=1u   ng=2
+* long and narrow, about 250 nA, 1/40 of the bias
+xmn_fixed_copy  pmirror     ib_fixed    vss  vss  sg13_lv_nmos w=0.5u  l=8u
 * PMOS mirror diode
-xmp_fixed_diode pmirror     pmirror     vdd  vdd  sg13_lv_pmos w=1u   l=2u
-* about a tenth of the diode current into the step
-xmp_fixed_src   vref_fixed  pmirror     vdd  vdd  sg13_lv_pmos w=0.3u l=5.1u
-* step resistor
-xr_fixed        vref_bl     vref_fixed  vss       rppd         w=0.5u l=10u b=0
+xmp_fixed_diode pmirror     pmirror     vdd  vdd  sg13_lv_pmos w=1u    l=2u
+* a quarter of the diode, 62 nA, lifts vref_fixed 6.5 mV above rep
+xmp_fixed_src   vref_fixed  pmirror     vdd  vdd  sg13_lv_pmos w=0.56u l=5.1u
+* step resistor, 5.2 kohm
+xr_fixed        vref_bl     vref_fixed  vss       rppd         w=0.5u  l=10u  b=0
 
 * wire loads
 cw_in          in          vss  20f
