@@ -462,10 +462,11 @@ The mismatch row is run with 30 fixed-seed samples at tt at both ends of
 the temperature range. ``make servo-removed`` runs the same bench on the
 channel and on a copy of the channel top with the servo removed, in which
 stage 1 compares tia_out with a fixed level above vref_bl, centred to fire
-at 1.21 fC at tt and 27 C without mismatch. Both runs take the same seeds
+at 1.19 fC at tt and 27 C without mismatch. Both runs take the same seeds
 and the drawn cells extracted. The copy has no servo devices, so a seed
 does not give its other devices the same draws as in the channel. The
-table gives the run's figures.
+table gives the run's figures, from the present cells before the benches
+gained the 1 Tohm node shunt.
 
 .. list-table:: Firing charge at code 5 with and without the servo (make servo-removed, tt, extracted, 30 samples)
    :header-rows: 1
@@ -479,33 +480,33 @@ table gives the run's figures.
    * - -40 C
      - present
      - 30 of 30
-     - 1.478
-     - 0.284
-     - 1.9
+     - 1.317
+     - 0.239
+     - 1.3
    * - -40 C
      - removed
-     - 17 of 30
-     - 1.58
-     - 2.93
-     - 65.9
+     - 16 of 30
+     - 1.88
+     - 3.06
+     - 69.6
    * - 125 C
      - present
      - 30 of 30
-     - 1.577
-     - 0.165
-     - 1.7
+     - 1.305
+     - 0.195
+     - 1.4
    * - 125 C
      - removed
-     - 23 of 30
-     - 2.72
-     - 3.86
-     - 79.2
+     - 21 of 30
+     - 2.71
+     - 3.57
+     - 90.2
 
-Without the servo, 13 samples at -40 C and 7 at 125 C either fire with no
+Without the servo, 14 samples at -40 C and 9 at 125 C either fire with no
 pulse, because their offsets put s2 below vtrip, or do not fire within the
 search. The copy's 3 sigma is taken over the samples that fire and
 understates its spread. The rest level of s2 covers every sample, and the
-servo cuts its sigma by a factor of 35 to 46. ``make servo-removed`` exits
+servo cuts its sigma by a factor of 54 to 65. ``make servo-removed`` exits
 1 and lists the samples without a firing charge.
 
 .. figure:: threshold_histograms.png

@@ -683,36 +683,46 @@ says extracted.
    ``make servo-removed`` runs the threshold bench with 30 samples at -40
    and 125 C on the channel and on benches/pewtick_noservo.spice, where
    stage 1 compares tia_out with a fixed level set by a small PMOS current
-   through an rppd above vref_bl, centred to fire at 1.21 fC at tt and
-   27 C without mismatch. Both runs take the same seeds and the drawn
-   cells extracted. The copy has no servo devices, so a seed does not give
-   its other devices the same draws as in the channel.
+   through an rppd above vref_bl. Without the servo, s2 rests at vtarget
+   plus the chain gain times stage 1's input difference, so the level is
+   held near tia_out's rest. The copy fires at 1.19 fC at tt and 27 C
+   without mismatch, and at 0.66 and 2.15 fC at -40 and 125 C. Both runs
+   take the same seeds and the drawn cells extracted. The copy has no
+   servo devices, so a seed does not give its other devices the same
+   draws as in the channel. The run was made on the present cells before
+   the benches gained the 1 Tohm node shunt.
 
-   .. list-table:: Firing charge at code 5 with and without the servo (tt, extracted)
+   .. list-table:: Firing charge at code 5 with and without the servo (servo-removed, tt, extracted)
       :header-rows: 1
 
       * - Temperature
         - With the servo
         - Without the servo
       * - -40 C
-        - 30 of 30 fire; mean 1.478 fC, sigma 0.095 fC, 3 sigma 0.284 fC;
-          s2 at rest 59.8 to 66.8 mV above vtrip (sigma 1.9 mV)
-        - 17 of 30 fire; mean 1.58 fC, sigma 0.98 fC, 3 sigma 2.93 fC;
-          s2 at rest -89.7 to 152.1 mV (sigma 65.9 mV)
+        - 30 of 30 fire; mean 1.317 fC, sigma 0.080 fC, 3 sigma 0.239 fC;
+          s2 at rest 40.2 to 45.7 mV above vtrip (sigma 1.3 mV)
+        - 16 of 30 fire; mean 1.88 fC, sigma 1.02 fC, 3 sigma 3.06 fC;
+          s2 at rest -102.6 to 138.0 mV (sigma 69.6 mV)
       * - 125 C
-        - 30 of 30 fire; mean 1.577 fC, sigma 0.055 fC, 3 sigma 0.165 fC;
-          s2 at rest 61.4 to 67.8 mV (sigma 1.7 mV)
-        - 23 of 30 fire; mean 2.72 fC, sigma 1.29 fC, 3 sigma 3.86 fC;
-          s2 at rest -51.9 to 248.5 mV (sigma 79.2 mV)
+        - 30 of 30 fire; mean 1.305 fC, sigma 0.065 fC, 3 sigma 0.195 fC;
+          s2 at rest 48.8 to 55.4 mV (sigma 1.4 mV)
+        - 21 of 30 fire; mean 2.71 fC, sigma 1.19 fC, 3 sigma 3.57 fC;
+          s2 at rest -84.3 to 232.2 mV (sigma 90.2 mV)
 
-   Without the servo, 13 samples at -40 C and 7 at 125 C either fire with
-   no pulse, since their offsets put s2 below vtrip, or do not fire within
-   the search, so the copy's sigma of the firing charge, taken over the
-   samples that fire, understates its spread. The rest level of s2 covers
-   every sample: the servo cuts its sigma from 66 and 79 mV to 1.9 and
-   1.7 mV, a factor of 35 to 46, and the 3 sigma of the firing charge by
-   2.6 fC at -40 C and 3.7 fC at 125 C over the samples that fire. The
-   target exits 1 and lists the samples without a firing charge.
+   Without the servo, 14 samples at -40 C and 9 at 125 C have no firing
+   charge within the search. All 14 at -40 C and 7 at 125 C rest below
+   vtrip, so out is high with no pulse. One at 125 C rests 4.6 mV above
+   vtrip, less than the search's smallest pulse gives, and one rests
+   232 mV above it and does not fire. The copy's sigma of the firing
+   charge, taken over the samples that fire, therefore understates its
+   spread. The rest level of s2 covers every sample. The servo cuts its
+   sigma from 69.6 and 90.2 mV to 1.3 and 1.4 mV, a factor of 54 and 65,
+   and the 3 sigma of the firing charge by 2.8 fC at -40 C and 3.4 fC at
+   125 C over the samples that fire. The target exits 1 and lists the
+   samples without a firing charge. In that run the channel's sample 13
+   at 125 C found no operating point for the servo current, although its
+   transients converged and gave 1.301 fC, which the target counts. The
+   1 Tohm shunt of benches/channel.inc was added for it.
 
 8. Open rows and their attempts
 -------------------------------
@@ -1186,8 +1196,11 @@ listed in the pending list:
    The copy's fixed threshold, a 29 nA sink below vref_bl, was sized on the
    first-cut TIA. With the new TIA it fired at 3.2 fC at tt and 27 C
    without mismatch, because the replica now rests a few mV below the TIA
-   output. A small PMOS source above vref_bl now sets it, centred at
-   1.21 fC.
+   output. A small PMOS source above vref_bl now sets it. With the
+   rebuilt stage 2, s2 rests at vtarget plus the chain gain times stage
+   1's input difference, so the copy fired at 2.24 fC. The source is now
+   0.56 um wide, 62 nA, and the copy fires at 1.19 fC at tt and 27 C
+   without mismatch (noservo threshold, extracted).
 
 10.5 Threshold histogram cut short
    The first histogram's axis stopped at 3.4 fC, and samples of the copy

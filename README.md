@@ -84,20 +84,22 @@ their product at every corner and over temperature.
 
 `make servo-removed` runs the threshold bench with 30 samples at -40 and
 125 C on the channel and on a copy of the channel top with no servo and a
-fixed threshold below the TIA baseline (benches/pewtick_noservo.spice,
-centred at 1.2 fC at tt and 27 C without mismatch), with the same seeds,
-both with the drawn cells extracted. The table gives its printed figures.
+fixed threshold above the TIA baseline (benches/pewtick_noservo.spice,
+centred at 1.19 fC at tt and 27 C without mismatch), with the same seeds,
+both with the drawn cells extracted. The table gives its figures, from a
+run of the present cells made before the benches gained the 1 Tohm node
+shunt of benches/channel.inc.
 
 | Temperature | With the servo | Without the servo |
 |---|---|---|
-| -40 C | 30 of 30 fire: mean 1.478 fC, 3 sigma 0.284 fC; s2 at rest sigma 1.9 mV | 17 of 30 fire: mean 1.58 fC, 3 sigma 2.93 fC; s2 at rest sigma 65.9 mV |
-| 125 C | 30 of 30 fire: mean 1.577 fC, 3 sigma 0.165 fC; s2 at rest sigma 1.7 mV | 23 of 30 fire: mean 2.72 fC, 3 sigma 3.86 fC; s2 at rest sigma 79.2 mV |
+| -40 C | 30 of 30 fire: mean 1.317 fC, 3 sigma 0.239 fC; s2 at rest sigma 1.3 mV | 16 of 30 fire: mean 1.88 fC, 3 sigma 3.06 fC; s2 at rest sigma 69.6 mV |
+| 125 C | 30 of 30 fire: mean 1.305 fC, 3 sigma 0.195 fC; s2 at rest sigma 1.4 mV | 21 of 30 fire: mean 2.71 fC, 3 sigma 3.57 fC; s2 at rest sigma 90.2 mV |
 
-Without the servo, 13 samples at -40 C and 7 at 125 C fire with no pulse
+Without the servo, 14 samples at -40 C and 9 at 125 C fire with no pulse
 or not at all, so the copy's 3 sigma, taken over the samples that fire,
 understates its spread, and the target exits 1 after listing them. The
 servo cuts the spread of s2's rest level, which covers every sample, by
-a factor of 35 to 46.
+a factor of 54 to 65.
 
 `make mismatch-split` ranks the blocks' shares of the spread; its table is
 in the design notes, section 7.1.
