@@ -561,29 +561,39 @@ it crosses vtrip.
    Leading-edge jitter against pulse charge at code 5 (jitter_charge bench
    of benches/plots.toml, tt, extracted core; ``make plots``).
 
-The table gives the figures of that run. The noise at s2 is 7.75 mV rms at
-every charge, so the jitter falls with the slope. At 15 fC the figure
-equals the jitter bench's own at tt.
+The table gives the figures of that run, made on the present cells before
+the benches gained the 1 Tohm node shunt. The noise at s2 is 6.40 mV rms at
+every charge, so the jitter falls with the slope, which stops growing near
+360 mV/ns above 60 fC. At 15 fC the figure equals the jitter bench's own
+at tt.
 
 .. list-table:: Jitter against charge (tt, extracted core)
    :header-rows: 1
 
    * - Charge (fC)
      - Jitter (ps)
+     - Slope at s2 (mV/ns)
    * - 2.5
-     - 89.8
+     - 95.6
+     - 67
    * - 5
-     - 51.1
+     - 51.9
+     - 123
    * - 10
-     - 36.4
+     - 35.2
+     - 182
    * - 15
-     - 31.4
+     - 29.6
+     - 216
    * - 30
-     - 26.0
+     - 23.5
+     - 272
    * - 60
-     - 22.6
+     - 19.8
+     - 323
    * - 100
-     - 21.1
+     - 17.9
+     - 357
 
 8. Charge scan and walk correction
 ----------------------------------
@@ -621,34 +631,34 @@ core).
      - Residual, rms (ps)
      - Residual, largest (ps)
    * - tt
-     - 2252 to 1073
-     - 3.42 to 7.37
-     - 19.1
-     - 49.8
+     - 2167 to 923
+     - 4.71 to 8.54
+     - 24.0
+     - 59.5
    * - ss_hot
-     - 3210 to 1377
-     - 3.27 to 9.75
-     - 19.0
-     - 57.2
+     - 2589 to 1080
+     - 5.06 to 10.90
+     - 17.9
+     - 48.0
    * - ff_cold
-     - 2056 to 895
-     - 2.50 to 6.31
-     - 17.5
-     - 50.7
+     - 2248 to 908
+     - 3.37 to 7.59
+     - 19.5
+     - 58.5
 
-TOA falls by 1.2 ns over the range at tt, and the correction leaves 19 ps
-rms. The residual is largest at the ends. Between 30 and 80 fC the TOT
-grows by only 0.45 ns at tt as the TIA nears its floor, so the cubic must
-map a small TOT step to a large TOA step there, and at 100 fC the TIA
-clips and TOT jumps. A finer correction (a table of TOA against TOT, or a
-cubic over a narrower range) would leave less.
+TOA falls by 1.2 ns over the range at tt, and the correction leaves 24 ps
+rms. The residual is largest at the ends, where the TIA nears its floor
+and at 100 fC clips, so the cubic must map a small TOT step to a large TOA
+step. A finer correction (a table of TOA against TOT, or a cubic over a
+narrower range) would leave less.
 
 The scan is checked against the transistor channel at three charges at tt
 (waveforms bench of benches/plots.toml, extracted core). The model's TOA
-is 30 ps early at 2.5 fC, 5 ps late at 15 fC and 25 ps early at 100 fC,
+is 28 ps early at 2.5 fC, 9 ps late at 15 fC and 49 ps early at 100 fC,
 where the transistors' TIA leaves its floor more slowly than the model's
-clipped amplifier. Its TOT is within 0.12 ns up to 15 fC and 0.19 ns short
-at 100 fC.
+clipped amplifier. Its TOT is 0.26 ns long at 2.5 fC and within 0.1 ns at
+15 and 100 fC. Both runs are of the present cells, made before the benches
+gained the 1 Tohm node shunt.
 
 .. list-table:: Model against transistors at tt
    :header-rows: 1
@@ -659,20 +669,20 @@ at 100 fC.
      - TOT, model (ns)
      - TOT, transistors (ns)
    * - 2.5
-     - 2252
-     - 2282
-     - 3.42
-     - 3.31
+     - 2167
+     - 2195
+     - 4.71
+     - 4.45
    * - 15
-     - 1443
-     - 1438
-     - 5.85
-     - 5.80
+     - 1322
+     - 1313
+     - 7.08
+     - 7.18
    * - 100
-     - 1073
-     - 1099
-     - 7.37
-     - 7.56
+     - 923
+     - 972
+     - 8.54
+     - 8.61
 
 9. Layout of the drawn core
 ---------------------------
@@ -739,10 +749,12 @@ block, run in Icarus with a step of 1 ps. Its equations are the following.
 * TIA: an amplifier of open-loop gain A0 and pole tau, closed by Rf around
   the input node Cin, which holds the sensor. The output clips at the
   floor that a 100 fC pulse reaches. The charge gain Gq follows from these.
-* Stage 1 and stage 2: gains A1 and A2, each with one pole tau_d.
-* Output: out is asserted t_rise after s2 falls below vtrip and released
-  t_fall after it returns, and is high for at least t_min. The delay's
-  dependence on overdrive comes from the two stage poles.
+* Stage 1 and stage 2: gains A1 and A2, each with one pole tau_d, limited
+  at the swings swing1 and swing2. s2 rests at vtarget, where stage 2's
+  common-mode loop holds it with the pair balanced.
+* Output: out is asserted t_rise after s2 falls v_over below vtrip and
+  released t_fall after it returns, and is high for at least t_min. The
+  delay's dependence on overdrive comes from the two stage poles.
 * Servo: vc integrates s2 against vtarget at k_int, no faster than its
   slew, and drives gm_out times vc into ``in``, up to its largest output.
 * Ladder: vtarget is vtrip plus Vp_zero plus Vp_step a code.
@@ -753,7 +765,8 @@ the configured cells (the drawn ones extracted), fits the parameters, runs
 the model and the transistor channel on the 15 fC bench pulse, and prints
 the difference in leading-edge delay. It also prints every fitted parameter
 and the model's firing charge at code 5. The table gives its figures from
-``signoff sim signoff/pewtick.toml model -j 5`` with the core extracted.
+``signoff sim signoff/pewtick.toml model -j 5`` with the core extracted, on
+the present cells before the benches gained the 1 Tohm node shunt.
 
 .. list-table:: Model bench, extracted core
    :header-rows: 1
@@ -769,63 +782,63 @@ and the model's firing charge at code 5. The table gives its figures from
      - Difference (ps)
      - Firing charge, model (fC)
    * - tt
-     - 4.43
-     - 32.9
-     - 11.55
-     - 1.30
-     - 706
-     - 1443
-     - 1437
-     - 6.4
-     - 1.20
+     - 4.41
+     - 32.1
+     - 11.15
+     - 1.40
+     - 774
+     - 1319
+     - 1311
+     - 7.6
+     - 1.21
    * - ss_cold
-     - 4.17
-     - 29.9
-     - 10.96
-     - 1.43
-     - 918
-     - 1919
-     - 1896
-     - 23.2
-     - 1.39
+     - 4.21
+     - 29.6
+     - 10.69
+     - 1.31
+     - 1033
+     - 1598
+     - 1592
+     - 6.0
+     - 1.45
    * - ss_hot
-     - 4.12
-     - 30.1
-     - 11.22
-     - 1.25
-     - 1072
-     - 1882
-     - 1882
-     - 0.4
-     - 1.68
+     - 4.07
+     - 29.7
+     - 10.94
+     - 1.44
+     - 948
+     - 1541
+     - 1534
+     - 6.9
+     - 1.38
    * - ff_cold
      - 4.36
-     - 33.0
-     - 11.14
-     - 0.98
-     - 543
-     - 1247
-     - 1240
-     - 6.6
-     - 1.46
+     - 32.0
+     - 10.68
+     - 1.05
+     - 670
+     - 1308
+     - 1310
+     - 2.3
+     - 1.58
    * - ff_hot
-     - 3.44
-     - 27.7
-     - 12.40
-     - 1.19
-     - 658
-     - 1300
-     - 1300
-     - 0.5
+     - 3.46
+     - 27.9
+     - 12.10
      - 1.51
+     - 757
+     - 1186
+     - 1182
+     - 3.9
+     - 1.37
 
-The model's firing charge sits 0.18 fC below the transistors' 1.38 fC at tt
-(dcshift, extracted), because two linear stage poles give less of a dynamic
-part near threshold than the first stage, which is no longer linear there.
-The row model_firing holds the model's firing charge inside the
-threshold_corners window of 1.11 to 1.49 fC. It misses at ss_hot and
-ff_hot, where the transistors miss the same window. Section 11 of the
-design notes gives the source of every parameter.
+The model fires within 0.01 fC of the discriminator run's own firing
+charge at tt, because the fit sets v_over from it. The row model_firing
+holds the model's firing charge inside the threshold_corners window of
+1.11 to 1.49 fC at every corner, and misses at ff_cold alone, where the
+transistors fire at 1.59 fC (dcshift, extracted). model_firing_tt holds it
+at tt and carries the feedback-resistor fault. Section 11 of the design
+notes gives the source of every parameter.
 
 11. Logic
 ---------
