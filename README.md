@@ -22,7 +22,11 @@ threshold is set by a 4-bit rppd ladder; code 5 is the 1.3 fC setting.
 The TIA's open-loop gain is set by an rppd divider in parallel with its
 feedback resistor, and its input device and both stage tails take their
 current from a constant-gm core, so the chain gain is a ratio of resistors
-to first order. The TIA, the first discriminator stage and the servo are
+to first order. Stage 2 is an NMOS pair with rppd loads, and a slow
+common-mode loop holds its outputs' midpoint at vtarget, so the pair rests
+at balance at every code. The ladder takes three tenths of its current
+from the constant-gm core, so that the threshold holds at both ends of the
+temperature range. The TIA, the first discriminator stage and the servo are
 drawn in Magic from the kit's device generators (pictures in doc/).
 
 ## Results
