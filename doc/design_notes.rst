@@ -838,12 +838,17 @@ says extracted.
 
 8.3 Plan margins missed on the schematic
    Before drawing, rows that extraction moves were to hold 20 % of spare.
-   The servo loop's margin is 63.0 deg at ss_cold against 72 deg, because
-   the channel adds its own lag there (5.14). Stage 1's A1 clears 10 by
-   1.7 % at ss_cold, extracted. The servo's systematic offset exceeds 1 mV
-   in places (5.11), and block_servo's output noise at 1 MHz is 1.25 to
-   1.85 pA/sqrt(Hz) against a budget of 1, although the servo's share at s2
-   is 6 to 7 %, inside the 10 % allowed.
+   With the first stage 2 the servo loop's margin was 63.0 deg at ss_cold
+   against 72 deg, because the channel added its own lag there (5.14); with
+   the rebuilt stage 2 it is 77 to 81 deg on the schematic. Stage 1's A1
+   clears 10 by 2.7 % at its fast, hot, low-supply crossing, extracted.
+   The recovery row keeps 34 % of spare on the schematic and 27 %
+   extracted, and the threshold row at -40 C 1.5 % at its low end on the
+   schematic and 7.8 % extracted (section 5 of the datasheet). The
+   servo's systematic offset exceeds 1 mV in places (5.11), and
+   block_servo's output noise at 1 MHz is 1.25 to 1.85 pA/sqrt(Hz) against
+   a budget of 1, although the servo's share at s2 is 7 to 9 %, inside the
+   10 % allowed.
 
 8.4 Plan budgets
    Five budgets of the plan are missed by the present cells and stand in
@@ -1228,6 +1233,16 @@ listed in the pending list:
    The waveforms bench of the plots took 16 minutes on one core with a
    10 ps step over 620 ns. The pulses are now 100 ns apart and the largest
    step is 50 ps, which ngspice shortens at the edges.
+
+10.10 Model bench time at ff_hot
+   The model bench's TIA run swept its rest current from -10 to 10 uA in
+   10 nA steps to find the current that puts tia_out at vref_bl. At ff_hot
+   gmin stepping fails at many of those points, and the run took 13
+   minutes, which made a clean-clone CI run take 38 minutes. The sweep now
+   runs from -4 to 10 uA, the servo's range, in 50 nA steps, and the run
+   takes 2 minutes with the same delay error and firing charge at ff_hot
+   (3.86 ps and 1.37 fC, model, extracted). The discriminator run's
+   0.25 mV sweep over 0.1 V either way still takes about 6 minutes there.
 
 11. Real-number model
 ---------------------
