@@ -55,9 +55,7 @@ echo "vref_bl_v = $&v(vref_bl)"
 
 * the channel's rest
 * The ac and pulse runs below are made with the output at vref_bl.
-* 50 nA steps over the servo's range; a finer sweep took 13 minutes at
-* ff_hot, where gmin stepping fails at many points.
-dc irest -4u 10u 50n
+dc irest -10u 10u 10n
 let tia_above = v(tia_out) - v(vref_bl)
 meas dc rest_current when tia_above=0
 let rest_current_ua = rest_current * 1e6

@@ -1235,14 +1235,17 @@ listed in the pending list:
    step is 50 ps, which ngspice shortens at the edges.
 
 10.10 Model bench time at ff_hot
-   The model bench's TIA run swept its rest current from -10 to 10 uA in
+   The model bench's TIA run sweeps its rest current from -10 to 10 uA in
    10 nA steps to find the current that puts tia_out at vref_bl. At ff_hot
-   gmin stepping fails at many of those points, and the run took 13
-   minutes, which made a clean-clone CI run take 38 minutes. The sweep now
-   runs from -4 to 10 uA, the servo's range, in 50 nA steps, and the run
-   takes 2 minutes with the same delay error and firing charge at ff_hot
-   (3.86 ps and 1.37 fC, model, extracted). The discriminator run's
-   0.25 mV sweep over 0.1 V either way still takes about 6 minutes there.
+   gmin stepping fails at many of those points, and the run takes 13
+   minutes, so a clean-clone CI run took 37 minutes 45 seconds against
+   the 30 minutes aimed at. A sweep from -4 to 10 uA in 50 nA steps took
+   2 minutes with the same figures at ff_hot (3.86 ps and 1.37 fC, model,
+   extracted), but under the feedback-resistor fault the rest current
+   falls outside that range, the model bench stopped on the failed
+   measure, and signoff could not count the fault. The sweep was put back
+   as it was. A sweep over -10 to 10 uA in coarser steps should keep the
+   fault's range and most of the saving, but it was not run.
 
 11. Real-number model
 ---------------------
