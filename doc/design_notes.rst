@@ -1247,6 +1247,18 @@ listed in the pending list:
    as it was. A sweep over -10 to 10 uA in coarser steps should keep the
    fault's range and most of the saving, but it was not run.
 
+10.11 Operating point lost in one mismatch sample
+   In the whole sign-off run with the enlarged bias cell, sample 13 at
+   125 C found no operating point for the threshold bench's servo-current
+   ``op``: gmin and source stepping failed with "trouble with node iref",
+   and signoff voided the row. The extracted servo leaves a few nets that
+   only capacitors touch, which show as singular-matrix warnings in every
+   run. Either the old iref mirror sizes or the old start-up detector let
+   that sample converge, so the failure was numerical rather than a second
+   state. benches/channel.inc now sets rshunt=1e12, which converged the
+   sample and leaks at most about 1 pA a node, and the clean-clone CI run
+   measured all 60 samples.
+
 11. Real-number model
 ---------------------
 
