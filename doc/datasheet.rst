@@ -184,9 +184,9 @@ dynamic part that the output inverter needs, so one code is about
 0.20 fC. Code 5 is the 1.3 fC setting. The table gives the firing charge
 at tt and 27 C without mismatch. Codes 5 and 15 are the dcshift bench's
 figures (1.22 and 3.25 fC, ``signoff run``, extracted), and the other
-codes are drawn on the straight line through them, not measured. At -40
-and 125 C
-code 5 fires at 1.32 and 1.31 fC on average over mismatch (section 6).
+codes are drawn on the straight line through them, not measured; codes
+0 and 1 fire well below this line. At -40 and 125 C code 5 fires at
+1.32 and 1.31 fC on average over mismatch (section 6).
 
 .. list-table:: Threshold codes (tt, 27 C, extracted)
    :header-rows: 1
@@ -309,7 +309,8 @@ stage 2, so the model rows' extracted figures come from
    * - firing charge at code 5, mean and 3 sigma of 30 samples (threshold)
      - 1.0 to 1.6 fC
      - 1.02 to 1.56 at -40 C, 1.07 to 1.40 at 125 C
-     - 1.08 to 1.56 at -40 C, 1.11 to 1.50 at 125 C
+     - 1.08 to 1.56 at -40 C, 1.11 to 1.50 at 125 C; the mismatch run
+       is at tt only, and with mismatch the row fails at ff_cold
      - threshold, tt
    * - firing charge at code 5 without mismatch (threshold_corners)
      - 1.11 to 1.49 fC
@@ -903,7 +904,9 @@ figure and the section of the design notes that records the attempts.
      - 1.22 to 1.59 fC extracted against 1.11 to 1.49 fC, worst at
        ff_cold. The static part alone takes 0.31 to 0.40 fC of the
        0.38 fC window over the corners, and the dynamic part spreads
-       0.17 to 0.38 fC with the output inverter's gm.
+       0.17 to 0.38 fC with the output inverter's gm. With mismatch the
+       threshold row fails at ff_cold, where the spread alone is over the
+       0.3 fC row, so centring the firing charge cannot meet it there.
      - 8.1
    * - model_firing
      - the model fires at 1.21 to 1.58 fC, out of the window at ff_cold,

@@ -423,8 +423,9 @@ larger mirrors and the ladder's share of the core current.
        the chain gain of about 44 mV/fC makes every mV term of the
        mismatch budget 25 % larger in fC.
      - low
-     - The datasheet's code table gives the measured firing charges. The
-       threshold row holds with the measured spread.
+     - The datasheet's code table gives codes 5 and 15 as measured and
+       the others on a line. The threshold row holds at tt with the
+       measured spread.
      - dcshift prints qth_fc and qth15_fc; threshold row.
    * - RV-35
      - vtrip is 0.63 to 0.66 V at 1.32 V, above the plan's 0.50 to 0.60 V.

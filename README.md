@@ -53,7 +53,7 @@ this configuration `schematic`; its netlists show the extracted cells.
 | missed or extra events, code 15 | 0 | 0 at every corner | 0 at every corner | function at code 15 |
 | missed or extra events, ff, 125 C, 1.08 V | 0 | 0 | 0 | function at ff_hot, 1.08 V |
 | leading-edge jitter at 15 fC | 30 ps | 25.4 to 32.2 ps, worst at ff_cold, not met | 26.9 to 34.2 ps, worst at ff_cold, not met | jitter |
-| firing charge at code 5, mean and 3 sigma of 30 samples | 1.0 to 1.6 fC | 1.02 to 1.56 at -40 C, 1.07 to 1.40 at 125 C | 1.08 to 1.56 at -40 C, 1.11 to 1.50 at 125 C | threshold, tt |
+| firing charge at code 5, mean and 3 sigma of 30 samples | 1.0 to 1.6 fC | 1.02 to 1.56 at -40 C, 1.07 to 1.40 at 125 C | 1.08 to 1.56 at -40 C, 1.11 to 1.50 at 125 C; the mismatch run is at tt only, and with mismatch the row fails at ff_cold | threshold, tt |
 | firing charge at code 5 without mismatch | 1.11 to 1.49 fC | 1.16 to 1.54 fC, worst at ff_cold, not met | 1.22 to 1.59 fC, worst at ff_cold, not met | dcshift |
 | threshold shift with 1 uA of DC input | 0.2 fC | 0.010 to 0.018 fC, worst at ss_hot | 0.010 to 0.019 fC, worst at ss_hot | dcshift |
 | baseline error 25 ns after 100 fC | 0.2 fC | 0.006 to 0.132 fC, worst at ff_hot | 0.014 to 0.145 fC, worst at ff_hot | recovery |
