@@ -55,7 +55,10 @@ echo "vref_bl_v = $&v(vref_bl)"
 
 * the channel's rest
 * The ac and pulse runs below are made with the output at vref_bl.
-dc irest -10u 10u 10n
+* -10 to 10 uA holds the feedback-resistor fault's rest current; 50 nA
+* steps, because at ff_hot gmin stepping fails near 10 uA and 10 nA steps
+* took 18 minutes (design note 10.10).
+dc irest -10u 10u 50n
 let tia_above = v(tia_out) - v(vref_bl)
 meas dc rest_current when tia_above=0
 let rest_current_ua = rest_current * 1e6

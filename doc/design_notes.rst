@@ -1244,8 +1244,17 @@ listed in the pending list:
    extracted), but under the feedback-resistor fault the rest current
    falls outside that range, the model bench stopped on the failed
    measure, and signoff could not count the fault. The sweep was put back
-   as it was. A sweep over -10 to 10 uA in coarser steps should keep the
-   fault's range and most of the saving, but it was not run.
+   as it was.
+
+   On the next clean-clone CI run (commit e4bc43d) the same TIA run took
+   18 minutes at ff_hot and the discriminator run 11, so the model bench
+   there passed signoff's 30-minute time-out, model_delay and
+   model_firing gave no value, and CI failed with 117 passed and 1
+   failed. The sweep now covers -10 to 10 uA in 50 nA steps, which keeps
+   the fault's range. The TIA run alone, on that run's ff_hot deck with
+   the extracted core, took 253 s instead of 18 minutes, with the rest
+   current at -0.05852 uA against -0.05856 uA and z0, A0 and the output
+   floor unchanged to five digits.
 
 10.11 Operating point lost in one mismatch sample
    In the whole sign-off run with the enlarged bias cell, sample 13 at
