@@ -1254,7 +1254,10 @@ listed in the pending list:
    the fault's range. The TIA run alone, on that run's ff_hot deck with
    the extracted core, took 253 s instead of 18 minutes, with the rest
    current at -0.05852 uA against -0.05856 uA and z0, A0 and the output
-   floor unchanged to five digits.
+   floor unchanged to five digits. The clean-clone CI run of commit
+   82438d6 passed 118 of 118 in 52 minutes on 8 cores, with the model
+   bench at ff_hot done in 17 minutes and model_delay (at most 7.64 ps)
+   and model_firing (1.21 to 1.58 fC) as before, extracted.
 
 10.11 Operating point lost in one mismatch sample
    In the whole sign-off run with the enlarged bias cell, sample 13 at
