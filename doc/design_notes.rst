@@ -1248,10 +1248,12 @@ listed in the pending list:
 
    On the next clean-clone CI run (commit e4bc43d) the same TIA run took
    18 minutes at ff_hot and the discriminator run 11, so the model bench
-   there passed signoff's 30-minute time-out, model_delay and
+   there ran past signoff's 30-minute time-out, model_delay and
    model_firing gave no value, and CI failed with 117 passed and 1
    failed. The sweep now covers -10 to 10 uA in 50 nA steps, which keeps
-   the fault's range. The TIA run alone, on that run's ff_hot deck with
+   the fault's range: in signoff's faults check on commit 82438d6 the
+   feedback-resistor fault rests at -4.26 uA and model_firing_tt reads
+   1.88 fC, so the fault is still counted. The TIA run alone, on that run's ff_hot deck with
    the extracted core, took 253 s instead of 18 minutes, with the rest
    current at -0.05852 uA against -0.05856 uA and z0, A0 and the output
    floor unchanged to five digits. The clean-clone CI run of commit
